@@ -1,0 +1,135 @@
+* cp: charge pump current, up/down mismatch and off leakage
+
+.param upon=1 dnon=0 enon=1 code0=1 code1=0
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Vup up 0 {vdd*upon}
+Vupb up_b 0 {vdd*(1-upon)}
+Vdn dn 0 {vdd*dnon}
+Vdnb dn_b 0 {vdd*(1-dnon)}
+Ven cp_en 0 {vdd*enon}
+Vpreset preset 0 0
+Vicp0 icp0 0 {vdd*code0}
+Vicp1 icp1 0 {vdd*code1}
+
+* BIAS AND LOADS
+Xbias ib_vco ib_div8 ib_div4 ib_cp vmid vdd 0 bias
+Vvco vdd ib_vco 0.6
+Vdiv8 ib_div8 0 0.5
+Vdiv4 ib_div4 0 0.5
+
+* PUMP INTO A HELD CONTROL VOLTAGE
+Vcpref ib_cp ibias 0
+Xpump up up_b dn dn_b cp_en preset icp0 icp1 vctrl vmid ibias vdd 0 charge_pump
+Vctrl vctrl 0 0.6
+
+* FILTER RESISTOR
+* The loop_filter resistor geometry on its own, so its value at this corner can be read at DC.
+Vres rtop 0 0.1
+Xres rtop 0 0 rsil w=1u l=292u b=4
+
+.control
+set num_threads=1
+setplot new
+set keep = "$curplot"
+let worst = 0
+let nominal = 0
+let leak = 0
+let rfilter = 0
+let ivco = 0
+let idiv8 = 0
+let idiv4 = 0
+let vmidop = 0
+let icpref = 0
+let ic0 = 0
+let ic1 = 0
+let ic2 = 0
+let ic3 = 0
+
+* UP AND DOWN OVER THE WINDOW, EVERY CODE
+* Index 30 of the sweep is vctrl = 0.6 V.
+foreach code 0 1 2 3
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2)
+  alterparam code0 = $&bit0
+  alterparam code1 = $&bit1
+  alterparam upon = 1
+  alterparam dnon = 0
+  reset
+  dc vctrl 0.3 0.9 0.01
+  set upplot = "$curplot"
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  dc vctrl 0.3 0.9 0.01
+  let idn = -i(vctrl)
+  let iup = {$upplot}.i(vctrl)
+  let mismatch = 100 * abs(iup - idn) / (0.5 * (iup + idn))
+  let peak = vecmax(mismatch)
+  let {$keep}.worst = {$keep}.worst + (peak gt {$keep}.worst) * (peak - {$keep}.worst)
+  let centre = 0.5 * (iup[30] + idn[30])
+  if $code = 0
+    let {$keep}.ic0 = centre
+  end
+  if $code = 1
+    let {$keep}.ic1 = centre
+    let {$keep}.nominal = peak
+  end
+  if $code = 2
+    let {$keep}.ic2 = centre
+  end
+  if $code = 3
+    let {$keep}.ic3 = centre
+  end
+end
+
+* OFF LEAKAGE, SWITCHES CLOSED AND OPEN
+alterparam code0 = 1
+alterparam code1 = 1
+alterparam enon = 0
+foreach state 0 1
+  alterparam upon = $state
+  alterparam dnon = $state
+  reset
+  dc vctrl 0.3 0.9 0.01
+  let peak = vecmax(abs(i(vctrl)))
+  let {$keep}.leak = {$keep}.leak + (peak gt {$keep}.leak) * (peak - {$keep}.leak)
+end
+
+* FILTER RESISTOR AND BIAS OUTPUTS
+* The last sweep left cp_en low, so the pump draws its reference as in every other state.
+op
+let {$keep}.rfilter = -0.1 / i(vres)
+let {$keep}.ivco = i(vvco)
+let {$keep}.idiv8 = i(vdiv8)
+let {$keep}.idiv4 = i(vdiv4)
+let {$keep}.vmidop = v(vmid)
+let {$keep}.icpref = i(vcpref)
+
+setplot $keep
+let icp_ua = 1e6 * ic1
+let icp_r_v = ic1 * rfilter
+let leak_na = 1e9 * leak
+let code0_ua = 1e6 * ic0
+let code2_ua = 1e6 * ic2
+let code3_ua = 1e6 * ic3
+echo "mismatch_pct = $&nominal"
+echo "mismatch_codes_pct = $&worst"
+echo "icp_ua = $&icp_ua"
+echo "icp_r_v = $&icp_r_v"
+echo "leak_na = $&leak_na"
+echo "icp_code0_ua = $&code0_ua"
+echo "icp_code2_ua = $&code2_ua"
+echo "icp_code3_ua = $&code3_ua"
+let vco_ua = 1e6 * ivco
+let div8_ua = 1e6 * idiv8
+let div4_ua = 1e6 * idiv4
+let cpref_ua = 1e6 * icpref
+echo "bias_vco_ua = $&vco_ua"
+echo "bias_div8_ua = $&div8_ua"
+echo "bias_div4_ua = $&div4_ua"
+echo "bias_cp_ua = $&cpref_ua"
+echo "vmid_v = $&vmidop"
+.endc
+.end

@@ -1,0 +1,176 @@
+"""Injection pulse at the tank pair gate, and the share of a phase error that one pulse removes."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+import measure as waves  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+# PULSE TRAINS
+# A short probe train, 9 ps a period slower than the oscillator, walks across its phase and
+# gives the mean frequency shift of the pulses. Vctrl is then set so that a 250 MHz train sits
+# at the centre of the lock range, the oscillator locks, the train steps 20 ps late after LOCK
+# pulses, and beta is read from the decay of the landing error over the pulses that follow.
+PERIOD = 4e-9
+PROBE = 4.009e-9
+RISE = 35e-12           # edge from the delay line, 0 to 100 %
+SOURCE = "100"          # its output resistance
+PROBES = 10
+LOCK = 16
+AFTER = 14
+STEP = 20e-12
+FIRST = 6e-9
+
+
+def edge_times(period=PERIOD, count=LOCK + AFTER, step=STEP):
+    index = np.arange(count)
+    return FIRST + period * index + step * (index >= LOCK)
+
+
+def edge_source(corner, edges, period):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise, 0.0), (rise + RISE, corner.vdd),
+                   (rise + period / 2, corner.vdd), (rise + period / 2 + RISE, 0.0)]
+    return "Vedge edge_src 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def train(corner, name, band, vctrl, edges, period):
+    """Oscillator driven by pulse_gate from EDGES; returns time, diff, inj, tank_p and the pulse peaks."""
+    body = "\n".join([
+        vco.fixture(corner, band=band, vctrl=vctrl, inj="edge"),
+        edge_source(corner, edges, period),
+        f"Rsrc edge_src edge {SOURCE}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 2.5p {edges[-1] + 0.5e-9:.6g} 0 2.5p",
+        "let diff = v(tank_p) - v(tank_n)",
+        "wrdata pulse.txt diff v(inj) v(tank_p)",
+        ".endc",
+    ])
+    table = spice.run(corner, name, body).table("pulse.txt", ["diff", "inj", "tank_p"])
+    time, inj = table["time"], table["inj"]
+    peaks = []
+    for edge in edges:
+        window = (time > edge) & (time < edge + 0.5e-9)
+        index = np.argmax(np.where(window, inj, -np.inf))
+        base = inj[(time > edge - 0.3e-9) & (time < edge)].mean()
+        if inj[index] - base < 0.3:
+            raise spice.SimulationError(f"{name}: no pulse at inj after the edge at {edge * 1e9:.2f} ns")
+        found = waves.pulses(time[window], inj[window], (base + inj[index]) / 2)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name}: {len(found)} pulses at inj after the edge at {edge * 1e9:.2f} ns")
+        peaks.append((time[index], inj[index], found[0][1]))
+    return table, np.array(peaks)
+
+
+def injection_device(corner):
+    """Size of the vco_core device whose gate is inj, as written in the netlist."""
+    text = corner.netlist.read_text()
+    body = re.search(r"^\.subckt\s+vco_core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise spice.SimulationError("the netlist holds no vco_core")
+    for line in body.group(0).splitlines():
+        tokens = line.split(";")[0].split()
+        if len(tokens) > 5 and tokens[0].upper().startswith("X") and tokens[2] == "inj":
+            sizes = " ".join(t for t in tokens[6:] if t.split("=")[0] in ("w", "l", "ng", "m"))
+            return tokens[5], sizes
+    raise spice.SimulationError("vco_core has no device with its gate on inj")
+
+
+def threshold(corner, gate, level):
+    """Threshold of the injection device with its source and body as at the zero crossing."""
+    model, sizes = injection_device(corner)
+    body = "\n".join([
+        f"XMI d g s 0 {model} {sizes}",
+        f"Vd d 0 {level + 0.05:.4f}",
+        f"Vg g 0 {gate:.4f}",
+        f"Vs s 0 {level:.4f}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let vt = @n.xmi.n{model}[vth]",
+        'echo "vth = $&vt"',
+        ".endc",
+    ])
+    return spice.run(corner, "pulse_vth", body).figure("vth")
+
+
+def landing(time, diff, edges, peak_times):
+    """Time from the oscillator's rising zero crossing to each pulse peak, projected from the
+    cycles between 1.5 ns and 0.1 ns before the edge so that no pulse disturbs the reading,
+    unwrapped over the train, and the mean oscillator period."""
+    rising = waves.crossings(time, diff, 0.0, "rise")
+    offsets, periods = [], []
+    for edge, peak in zip(edges, peak_times):
+        before = rising[(rising > edge - 1.5e-9) & (rising < edge - 0.1e-9)]
+        if before.size < 5:
+            raise spice.SimulationError(f"no oscillation before the pulse at {edge * 1e9:.2f} ns")
+        slope, start = np.polyfit(np.arange(before.size), before, 1)
+        offsets.append((peak - start) % slope)
+        periods.append(slope)
+    period = float(np.mean(periods))
+    return np.unwrap(np.array(offsets) * 2 * np.pi / period) * period / (2 * np.pi), period
+
+
+def decay_share(error):
+    """1 - r of the best fit ERROR[n] = settled + size * r**n, searched over r, and the rms misfit."""
+    count = np.arange(error.size)
+    best = None
+    for ratio in np.linspace(0.2, 0.99, 791):
+        basis = np.column_stack([np.ones(error.size), ratio ** count])
+        coeffs = np.linalg.lstsq(basis, error, rcond=None)[0]
+        spread = float(np.sqrt(np.mean((basis @ coeffs - error) ** 2)))
+        if best is None or spread < best[0]:
+            best = (spread, ratio)
+    return 1 - best[1], best[0]
+
+
+def measure(corner):
+    band, vctrl, kvco = vco.tuning(corner)
+
+    # CENTRE OF THE LOCK RANGE
+    edges = edge_times(PROBE, PROBES, 0.0)
+    table, peaks = train(corner, "pulse_probe", band, vctrl, edges, PROBE)
+    offsets, period = landing(table["time"], table["diff"], edges, peaks[:, 0])
+    # The landing moves by PROBE - PERIOD plus the period error and the mean pull of the
+    # pulses; the 250 MHz train needs the last two to cancel.
+    excess = (np.mean(np.diff(offsets)) - (PROBE - PERIOD)) / PERIOD
+    vctrl -= excess * vco.TARGET / kvco
+
+    # LOCK AND STEP
+    edges = edge_times()
+    table, peaks = train(corner, "pulse_lock", band, vctrl, edges, PERIOD)
+    time, diff = table["time"], table["diff"]
+    offsets, period = landing(time, diff, edges, peaks[:, 0])
+    drift = offsets[LOCK - 1] - offsets[LOCK - 2]
+    if abs(drift) > 1e-12:
+        raise spice.SimulationError(f"not locked before the step: the landing still moves {drift * 1e12:.2f} ps a pulse")
+    beta, spread = decay_share(offsets[LOCK:])
+
+    # OVERDRIVE AT THE ZERO CROSSING
+    # Both tank nodes meet there, and that is the source level the injection pair sees.
+    quiet = time > edges[0] - 1.5e-9
+    zeros = waves.crossings(time[quiet], diff[quiet], 0.0, "both")
+    level = float(np.mean(np.interp(zeros, time, table["tank_p"])))
+    peak = float(np.mean(peaks[:, 1]))
+    vth = threshold(corner, peak, level)
+    return {
+        "width_ps": peaks[:, 2].max() * 1e12,
+        "beta": beta,
+        "overdrive_mv": (peak - level - vth) * 1e3,
+        "peak_v": peak,
+        "crossing_v": level,
+        "landing_ps": (offsets[LOCK - 1] % (period / 2)) * 1e12,
+        "fit_spread_ps": spread * 1e12,
+    }
+
+
+if __name__ == "__main__":
+    spice.main(measure)

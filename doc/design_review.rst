@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete
+cases through the plan and reported only faults they could show. R1 to R12 came from the first
+round and were fixed in the plan before any circuit was drawn. S1 to S3 came from a second
+reading of the plan and the specification, with nothing simulated.
+
+Each row names the run or test that covers the fix. Where the part that will cover it is not
+built yet, the row says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bottom tail with the coil centre tap at VDD leaves the NMOS injection pair with no gate
+       drive at the zero crossing, so β is near 0 and nothing locks.
+     - high
+     - Tail source on top into the centre tap, NMOS pair to ground, tank common mode near one
+       NMOS gate-source voltage, at least 0.15 V of overdrive on the injection pair at slow.
+     - ``pulse`` bench: ``overdrive_mv`` and ``beta`` at every corner.
+   * - R2
+     - A trim code taken from a model without absolute divider delays lands anywhere within
+       ±31 ps, so static error and spur fail at most corners.
+     - high
+     - The lock bench holds the pump with injection on, measures the fb-to-ref offset on
+       transistors and corrects the code, then checks that ``lead`` flips at the neighbour.
+     - ``lock`` bench: ``offset_reset_ps``, ``trim_correction``, ``lead_at_code``,
+       ``lead_at_neighbour`` at every corner. The model's path delays come with the model
+       (not built yet).
+   * - R3
+     - A lock detector built on ``lead`` never asserts in a noiseless run and can assert while
+       the loop slips.
+     - high
+     - Lock is the ``fbq`` count within 1 of 256 and no ``lock_window`` hit for 256 cycles.
+       ``lead`` serves trim only.
+     - ``lock_window`` cell and ``pfd`` bench (``window_early_ps``, ``window_late_ps``). The
+       logic bench with ±3 % pump mismatch and a slipping case comes with the logic (not built
+       yet).
+   * - R4
+     - A whole trim step of quantisation plus sampler, pump and leakage terms exceeds the
+       10 ps static-error limit, and the spur misses -40 dBc at β above 0.25.
+     - high
+     - β of 0.15 to 0.25, a 4 ps step target at slow and a 7.5 ps error budget.
+     - ``lock`` bench runs part 3 at the code one whole step past the ``lead`` sign change and
+       prints ``static_error_ps`` and ``spur_dbc``.
+   * - R5
+     - A 55 ps pulse makes β vary about 5:1 over corners.
+     - high
+     - Conduction at most 30 ps at slow, so β follows conductance times width.
+     - ``pulse`` bench: ``width_ps`` and ``beta`` at every corner.
+   * - R6
+     - A full lock-count window and a counted end band push lock time past 30 µs.
+     - high
+     - Lock count beside the trim, shorter bias settle and acquisition, end band counted only
+       when the search ends there.
+     - Not built yet: logic bench end-band case and ``model.lock_time_us`` come with the logic
+       and the model.
+   * - R7
+     - A 400 ns in-lock run cannot settle with injection on, and a bench at another step moves
+       the tank by 0.13 %.
+     - medium
+     - The lock bench settles vctrl on transistors with injection off at its own step, corrects
+       the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step.
+     - ``lock`` bench: ``part1_settle_ns``, ``settle_ns``, ``drift_ps`` and ``cpu_s`` at every
+       corner.
+   * - R8
+     - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
+     - medium
+     - Icp from a fixed fraction of VDD across an ``rsil`` matched to the filter resistor, and a
+       pump table from Kvco simulated at 8.0 GHz in each band.
+     - ``cp`` bench ``icp_r_v`` and ``vco`` bench ``kvco_bN_mhz_per_v`` at every corner.
+       ``model.bandwidth_mhz`` comes with the model (not built yet).
+   * - R9
+     - A 7.4 to 8.6 GHz tuning target leaves no margin for a ±10 % tank capacitance shift.
+     - medium
+     - Target 7.3 to 8.75 GHz, steps near 205 MHz, each band at least 270 MHz wide.
+     - ``vco`` bench ``fmin_ghz``, ``fmax_ghz``, ``overlap_pct`` at every corner.
+   * - R10
+     - A stopped ``fbq`` or reference hangs the sequencer or freezes ``locked``.
+     - medium
+     - Time-outs in the ``clk`` domain and an ``fbq``-clocked watchdog.
+     - Not built yet: logic bench cases come with the logic.
+   * - R11
+     - A model whose state is the total phase loses all accuracy by 30 µs under relative
+       tolerance.
+     - medium
+     - The model's state is the excess phase against 2π·32·fref·t.
+     - Not built yet: comes with the model.
+   * - R12
+     - A metastable ``lead`` reaches the logic near its clock edge, and a code written on a
+       logic edge changes while a reference edge is inside the delay line.
+     - medium
+     - Two-flop synchronisers on ``lead``, ``early`` and ``late``, and trim codes retimed in the
+       analog on the falling edge of the shaped reference.
+     - ``delay`` bench ``code_glitches`` (a code change at the worst instant). The
+       synchronisers come with the logic (not built yet).
+   * - S1
+     - Trim is frozen after lock. Heating the die or moving the supply after trim shifts the
+       injection and divider delays together, so the static error grows to about 15 ps and the
+       spur to about -36 dBc while ``locked`` stays high.
+     - high
+     - While locked, the logic periodically holds the pump and skips injection for a few cycles,
+       then steps the trim one code by the ``lead`` sign.
+     - Not built yet: the periodic retrim comes with the logic, and a model case that changes
+       temperature and supply after lock comes with the model.
+   * - S2
+     - A band chosen at -40 C with 8.0 GHz between two bands can leave under 20 MHz of tuning
+       range, so heating to 125 C without a restart pushes vctrl out of the pump's window.
+     - medium
+     - Bands with more span against their step, and a bench that holds 8.0 GHz in one band over
+       the whole temperature and supply range.
+     - Still open: the hold bench is not built yet.
+   * - S3
+     - The last part of the lock run ends before the static error settles, so static error and
+       spur can pass falsely while the run still counts as settled.
+     - high
+     - The lock bench reports the static-error drift over the last 100 ns and holds it to
+       0.05 ps in a row of its own.
+     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row.

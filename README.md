@@ -1,0 +1,53 @@
+# canlock
+
+canlock is an 8 GHz pulsed-injection-locked LC clock multiplier for IHP SG13G2 (1.2 V). It takes a
+250 MHz reference, multiplies it by 32 in an NMOS cross-coupled LC oscillator and delivers a
+4.0 GHz core clock. Each shaped reference edge is delayed by a 6-bit trim and turned into a short
+pulse that shorts the tank through an NMOS pair, so the oscillator phase is pulled to the reference
+on every cycle and its own noise is suppressed inside the injection bandwidth. A charge-pump loop
+through the dividers keeps the free-running frequency inside the lock range.
+
+```
+ref_in -> reference_shaper -+-> injection_delay -> pulse_gate -> inj --+
+ 250 MHz                    |    trim[5:0]          inj_en             v
+                            +-> pfd -> charge_pump -> loop_filter -> vctrl -> vco_core <-> coil
+                            |    ^  |   cp_en, preset, icp[1:0]      band[2:0]   | 8 GHz
+                            |    |  +-> sign_flop -> lead                        v
+                            |    |  +-> lock_window -> early, late   cml_divider -> cml_divider
+                            |    |                                   | 4 GHz        | 2 GHz
+                            |    |                     cml_to_cmos -> clk_out    cml_to_cmos
+                            |    +-- fb 250 MHz <- tspc_divider x3 <-------------+
+                            |            +-> tspc_divider x2 -> fbq 62.5 MHz
+                            +-> tspc_divider -> clk 125 MHz (control logic)
+bias -> VCO, divider and pump currents, vmid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and
+Python 3 with NumPy. `signoff` is the sign-off tool of this project: only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in
+`signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | runs the whole transistor loop at the typical corner and prints its figures |
+| `make test` | what CI runs: the tests of the measurement code, then `signoff run` on every configuration, then prints `signoff/pending` |
+| `make bench BENCH=vco CORNER=slow` | one block bench at one corner |
+| `make corners` | the loop at every corner, one after the other |
+
+On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the loop top `canlock.sp` |
+| `benches/` | ngspice benches and their Python measurement code |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
+| `doc/` | datasheet, design review, loop budget and notes on design failures |
