@@ -1,13 +1,17 @@
-* cp: charge pump current, up/down mismatch and off leakage
+* cp: charge pump current, up/down mismatch, net charge per cycle and off leakage
 
-.param upon=1 dnon=0 enon=1 code0=1 code1=0
+.param upon=1 dnon=0 enon=1 code0=1 code1=0 vhold=0.6
+.param width=100p edge=40p lag=40p period=4n
 
 * SUPPLY AND CONTROLS
+* The dc values set the static sweeps. The pulses copy the PFD in lock, with equal 100 ps
+* pulses (at half swing) and the complements one inverter later. Each pulse starts at its dc
+* value, because ngspice takes that start value when a sweep point needs source stepping.
 Vdd vdd 0 {vdd}
-Vup up 0 {vdd*upon}
-Vupb up_b 0 {vdd*(1-upon)}
-Vdn dn 0 {vdd*dnon}
-Vdnb dn_b 0 {vdd*(1-dnon)}
+Vup up 0 dc {vdd*upon} pulse({vdd*upon} {vdd*(1-upon)} 1n {edge} {edge} {width-edge} {period})
+Vupb up_b 0 dc {vdd*(1-upon)} pulse({vdd*(1-upon)} {vdd*upon} {1n+lag} {edge} {edge} {width-edge} {period})
+Vdn dn 0 dc {vdd*dnon} pulse({vdd*dnon} {vdd*(1-dnon)} 1n {edge} {edge} {width-edge} {period})
+Vdnb dn_b 0 dc {vdd*(1-dnon)} pulse({vdd*(1-dnon)} {vdd*dnon} {1n+lag} {edge} {edge} {width-edge} {period})
 Ven cp_en 0 {vdd*enon}
 Vpreset preset 0 0
 Vicp0 icp0 0 {vdd*code0}
@@ -22,7 +26,7 @@ Vdiv4 ib_div4 0 0.5
 * PUMP INTO A HELD CONTROL VOLTAGE
 Vcpref ib_cp ibias 0
 Xpump up up_b dn dn_b cp_en preset icp0 icp1 vctrl vmid ibias vdd 0 charge_pump
-Vctrl vctrl 0 0.6
+Vctrl vctrl 0 {vhold}
 
 * FILTER RESISTOR
 * The loop_filter resistor geometry on its own, so its value at this corner can be read at DC.
@@ -46,6 +50,10 @@ let ic0 = 0
 let ic1 = 0
 let ic2 = 0
 let ic3 = 0
+let charge = 0
+let charge_lo = 0
+let charge_mid = 0
+let charge_hi = 0
 
 * UP AND DOWN OVER THE WINDOW, EVERY CODE
 * Index 30 of the sweep is vctrl = 0.6 V.
@@ -84,6 +92,33 @@ foreach code 0 1 2 3
   end
 end
 
+* NET CHARGE PER CYCLE AT ZERO PHASE ERROR
+* Nominal code, vctrl held. The second and third cycles are averaged, after the first pulse
+* has disturbed the dump node and vbp once.
+alterparam code0 = 1
+alterparam code1 = 0
+alterparam upon = 0
+alterparam dnon = 0
+option method=trap
+foreach level 0.4 0.6 0.8
+  alterparam vhold = $level
+  reset
+  tran 0.5p 13n 0 2.5p
+  meas tran qcycle integ i(vctrl) from=4.5n to=12.5n
+  let q = 0.5e15 * qcycle
+  let {$keep}.charge = {$keep}.charge + (abs(q) gt {$keep}.charge) * (abs(q) - {$keep}.charge)
+  if $level = 0.4
+    let {$keep}.charge_lo = q
+  end
+  if $level = 0.6
+    let {$keep}.charge_mid = q
+  end
+  if $level = 0.8
+    let {$keep}.charge_hi = q
+  end
+end
+alterparam vhold = 0.6
+
 * OFF LEAKAGE, SWITCHES CLOSED AND OPEN
 alterparam code0 = 1
 alterparam code1 = 1
@@ -119,6 +154,10 @@ echo "mismatch_codes_pct = $&worst"
 echo "icp_ua = $&icp_ua"
 echo "icp_r_v = $&icp_r_v"
 echo "leak_na = $&leak_na"
+echo "charge_fc = $&charge"
+echo "charge_vctrl04_fc = $&charge_lo"
+echo "charge_vctrl06_fc = $&charge_mid"
+echo "charge_vctrl08_fc = $&charge_hi"
 echo "icp_code0_ua = $&code0_ua"
 echo "icp_code2_ua = $&code2_ua"
 echo "icp_code3_ua = $&code3_ua"

@@ -30,11 +30,11 @@ def code_source(bit, schedule, vdd):
     return f"Vcode{bit} code{bit} 0 pwl({text})"
 
 
-def deck(corner, schedule, cycles):
+def deck(corner, schedule, cycles, enable=True):
     stop = (cycles + 0.5) * PERIOD
     lines = [
         "Vdd vdd 0 {vdd}",
-        "Ven inj_en 0 {vdd}",
+        "Ven inj_en 0 {vdd}" if enable else "Ven inj_en 0 0",
         f"Vref source 0 sin(0 0.4 {1 / PERIOD:.6g})",
         "Rref source ref_in 50",
         "XSHAPE ref_in ref_out vdd 0 reference_shaper",
@@ -49,15 +49,15 @@ def deck(corner, schedule, cycles):
         ".control",
         "set num_threads=1",
         f"tran {STEP} {stop:.6e} 0 {STEP}",
-        "wrdata waves.txt v(ref_in) v(ref_out) v(inj) i(vdd)",
+        "wrdata waves.txt v(ref_in) v(ref_out) v(inj) i(vdd) v(xshape.o1)",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def simulate(corner, name, schedule, cycles):
-    run = spice.run(corner, name, deck(corner, schedule, cycles))
-    return run.table("waves.txt", ["ref_in", "ref_out", "inj", "idd"])
+def simulate(corner, name, schedule, cycles, enable=True):
+    run = spice.run(corner, name, deck(corner, schedule, cycles, enable))
+    return run.table("waves.txt", ["ref_in", "ref_out", "inj", "idd", "first"])
 
 
 def cycle_pulses(table, corner, cycles):
@@ -97,7 +97,8 @@ def sweep(corner, codes=CODES, name="delay_sweep"):
         cycle = measured[index]
         if len(cycle["pulses"]) != 1 or len(cycle["line"]) != 1:
             raise spice.SimulationError(f"{name}: cycle {index} (code {ordered[index]}) has "
-                                        f"{len(cycle['pulses'])} pulses, expected one")
+                                        f"{len(cycle['pulses'])} pulses and {len(cycle['line'])} "
+                                        "line input edges, expected one of each")
         start, width = cycle["pulses"][0]
         delays.append((start + width / 2 - cycle["reference"]) * 1e12)
         widths.append(width * 1e12)
@@ -108,7 +109,36 @@ def sweep(corner, codes=CODES, name="delay_sweep"):
     power = -np.mean(table["idd"][window]) * corner.vdd * 1e6
     return {"codes": codes, "delay_ps": np.array(delays), "width_ps": np.array(widths),
             "peak_v": np.array(peaks), "line_offset_ps": float(np.mean(offsets)),
-            "power_uw": power}
+            "power_uw": power, "first_slope": first_stage_slope(table, corner)}
+
+
+def first_stage_slope(table, corner):
+    """Mean slope in V/s of the shaper's first stage output where it falls through mid supply."""
+    time, first = table["time"], table["first"]
+    late = time >= WARM * PERIOD
+    slope = np.gradient(first[late], time[late])
+    falls = waves.crossings(time[late], first[late], corner.vdd / 2, "fall")
+    if falls.size == 0:
+        raise spice.SimulationError("the shaper's first stage never crosses mid supply")
+    return float(np.mean(np.abs(np.interp(falls, time[late], slope))))
+
+
+def shaper_noise_v(corner):
+    """Integrated noise at the shaper's first stage output, self-biased at its trip point."""
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vref source 0 dc 0 ac 1",
+        "Rref source ref_in 50",
+        "XSHAPE ref_in ref_out vdd 0 reference_shaper",
+        f"XREFLOAD ref_out 0 cparasitic c={REF_LOAD}",
+        ".control",
+        "set num_threads=1",
+        "noise v(xshape.o1) Vref dec 20 1meg 20g",
+        "setplot noise2",
+        'echo "first_noise_v = $&onoise_total"',
+        ".endc",
+    ])
+    return spice.run(corner, "delay_noise", body).figure("first_noise_v")
 
 
 def code_delays(corner):
@@ -124,7 +154,7 @@ def mean_step_ps(corner):
 
 
 def code_glitches(corner, reference):
-    """Cycles whose pulse is missing, doubled, reshaped or delayed by a code written at the worst instant.
+    """Cycles whose pulse is missing, doubled, reshaped or moved by a late code write.
 
     A code written just after a rising edge of the line input must reach the line only at the
     next edge, so every pulse must match the sweep at the code written in the cycle before."""
@@ -155,6 +185,14 @@ def code_glitches(corner, reference):
     return bad
 
 
+def disabled_peak_v(corner):
+    """Highest level of inj over a few cycles with inj_en low, codes at both ends."""
+    cycles = WARM + 2
+    schedule = [(0.0, 0), ((cycles - 1) * PERIOD - PERIOD / 4, 63)]
+    table = simulate(corner, "delay_disabled", schedule, cycles, enable=False)
+    return float(table["inj"][table["time"] >= WARM * PERIOD].max())
+
+
 def measure(corner):
     result = sweep(corner)
     delay = result["delay_ps"]
@@ -169,7 +207,9 @@ def measure(corner):
         "width_min_ps": float(result["width_ps"].min()),
         "peak_min_v": float(result["peak_v"].min()),
         "power_uw": result["power_uw"],
+        "shaper_jitter_fs": shaper_noise_v(corner) / result["first_slope"] * 1e15,
         "code_glitches": code_glitches(corner, result),
+        "disabled_peak_v": disabled_peak_v(corner),
     }
 
 

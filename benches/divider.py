@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import measure as waves  # noqa: E402
 import spice  # noqa: E402
 
 F_IN = 8e9
@@ -18,8 +18,8 @@ TANK_CM = 0.55
 TANK_PEAK = 0.35
 SOURCE_OHMS = 50
 F_REF = 250e6
-RELEASE = 3e-9
-TOLERANCE = 30e-12
+RELEASE = 5e-9
+REF_DELAY = 2.3e-9  # keeps the reference edges clear of both releases
 SETTLED = 12e-9
 VCO_BAND = 3
 VCO_VCTRL = 0.73
@@ -100,7 +100,7 @@ xwfb fb 0 cparasitic c=4f
 xwref ref_out 0 cparasitic c=8f
 
 * REFERENCE AND RESET
-vref ref_out 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12} {period})
+vref ref_out 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p {period / 2 - 50e-12} {period})
 vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 30e-12} 0)
 
 .control
@@ -124,23 +124,53 @@ def run_chain(corner, f_in, name):
 
 
 def edges(table, node, vdd, after=RELEASE):
-    found = measure.crossings(table["time"], table[node], vdd / 2, "rise")
+    found = waves.crossings(table["time"], table[node], vdd / 2, "rise")
     return found[found > after]
 
 
-def exact_division(rises, period, count):
-    """True when COUNT or more periods all equal PERIOD within a quarter of an input cycle. A
-    stage that drops or adds a cycle moves an edge by a whole input period."""
-    periods = np.diff(rises)
-    if periods.size < count:
+def exact_division(output_edges, input_edges, ratio, count):
+    """True when COUNT or more output periods each hold exactly RATIO input rising edges.
+
+    Each stage is counted against its own input, where its delay is small against the input
+    period, so the count stays exact while the oscillator drifts."""
+    if output_edges.size < count + 1:
         return False
-    return bool(np.all(np.abs(periods - period) < TOLERANCE))
+    held = np.diff(np.searchsorted(input_edges, output_edges))
+    return bool(np.all(held == ratio))
 
 
-def divides(table, f_in, vdd, release=RELEASE):
-    fb = edges(table, "fb", vdd, release)
-    fbq = edges(table, "fbq", vdd, release)
-    return exact_division(fb, 32 / f_in, 6) and exact_division(fbq, 128 / f_in, 1)
+def tank_edges(table):
+    return waves.crossings(table["time"], table["tank_p"] - table["tank_n"], 0.0, "rise")
+
+
+def zero_edges(table, positive, negative, after=RELEASE):
+    found = waves.crossings(table["time"], table[positive] - table[negative], 0.0, "rise")
+    return found[found > after]
+
+
+def divides(table, vdd, release=RELEASE):
+    """fb at exactly a 32nd of the tank and fbq at exactly a quarter of fb.
+
+    Only output edges after the release are counted, against every input edge, so an output
+    edge caused just before the release is not charged to the next period."""
+    found = {"tank": tank_edges(table),
+             "div4": zero_edges(table, "div4_p", "div4_n", 0.0),
+             "div2": zero_edges(table, "div2_p", "div2_n", 0.0)}
+    found.update({node: edges(table, node, vdd, 0.0)
+                  for node in ("clk2g", "fb_a", "fb_b", "fb", "fbq")})
+    stages = [("div4", "tank", 2, 6), ("div2", "div4", 2, 6), ("clk2g", "div2", 1, 6),
+              ("fb_a", "clk2g", 2, 6), ("fb_b", "fb_a", 2, 6), ("fb", "fb_b", 2, 6),
+              ("fbq", "fb", 4, 1)]
+    return all(exact_division(found[output][found[output] > release], found[source], ratio, count)
+               for output, source, ratio, count in stages)
+
+
+def clock_divides(table, vdd):
+    """clk_out at exactly half the tank frequency over the settled end of the run."""
+    after = table["time"][-1] - SETTLED
+    div4 = zero_edges(table, "div4_p", "div4_n", 0.0)
+    return exact_division(edges(table, "clk_out", vdd, after), div4, 1, 20) and \
+        exact_division(div4[div4 > after], tank_edges(table), 2, 20)
 
 
 def cause(output_edges, input_edges):
@@ -150,7 +180,8 @@ def cause(output_edges, input_edges):
     delays = output_edges[keep] - input_edges[slot[keep]]
     spacing = np.median(np.diff(input_edges))
     if delays.size == 0 or np.ptp(delays) > 5e-12 or delays.max() >= spacing:
-        raise spice.SimulationError("a stage delay is not steady or not inside one input period")
+        raise spice.SimulationError(f"a stage delay is not steady or not inside one input period "
+                                    f"({delays.size} edges)")
     return input_edges[slot[keep]], delays.mean()
 
 
@@ -163,10 +194,10 @@ def traced_delay(table, vdd, output):
     time = table["time"]
 
     def zero(positive, negative, edge):
-        return measure.crossings(time, table[positive] - table[negative], 0.0, edge)
+        return waves.crossings(time, table[positive] - table[negative], 0.0, edge)
 
     def logic(node, edge, level=vdd / 2):
-        return measure.crossings(time, table[node], level, edge)
+        return waves.crossings(time, table[node], level, edge)
 
     def converter(instance):
         swing = table[f"{instance}.o"][time > RELEASE]
@@ -179,7 +210,7 @@ def traced_delay(table, vdd, output):
         sources += converter("xconv") + [zero("div2_p", "div2_n", "rise")]
     else:
         sources = converter("xout")
-    sources += [zero("div4_p", "div4_n", "rise"), zero("tank_p", "tank_n", "rise")]
+    sources += [zero("div4_p", "div4_n", "rise"), tank_edges(table)]
     current = edges(table, output, vdd, time[-1] - SETTLED)
     total = 0.0
     for source in sources:
@@ -224,24 +255,24 @@ echo "input_cap = $&cin"
     return run.figure("input_cap") * 1e15
 
 
-def measure_chain(corner):
+def measure(corner):
     vdd = corner.vdd
     nominal = run_chain(corner, F_IN, "chain_8g0")
     figures = {
         "chain_delay_ps": traced_delay(nominal, vdd, "fb") * 1e12,
         "clkout_delay_ps": traced_delay(nominal, vdd, "clk_out") * 1e12,
-        "divides": float(divides(nominal, F_IN, vdd)),
+        "divides": float(divides(nominal, vdd)),
     }
     clk = edges(nominal, "clk", vdd)
-    figures["divides_ref"] = float(exact_division(clk, 2 / F_REF, 3))
+    figures["divides_ref"] = float(exact_division(clk, edges(nominal, "ref_out", vdd, 0), 2, 3))
     rise = edges(nominal, "clk_out", vdd, nominal["time"][-1] - SETTLED)
-    fall = measure.crossings(nominal["time"], nominal["clk_out"], vdd / 2, "fall")
+    fall = waves.crossings(nominal["time"], nominal["clk_out"], vdd / 2, "fall")
     fall = fall[fall > rise[0]]
     count = min(rise.size - 1, fall.size)
     if count < 10:
         raise spice.SimulationError("clk_out does not toggle")
     figures["clkout_duty_pct"] = 100 * np.mean(fall[:count] - rise[:count]) * F_IN / 2
-    figures["clkout_divides"] = float(exact_division(rise, 2 / F_IN, 20))
+    figures["clkout_divides"] = float(clock_divides(nominal, vdd))
     window = nominal["time"] > RELEASE
     figures["div4_swing_mv"] = 1e3 * np.max(np.abs(nominal["div4_p"] - nominal["div4_n"])[window])
     shares = power(nominal, vdd)
@@ -249,20 +280,19 @@ def measure_chain(corner):
     figures.update({f"{name}_mw": value for name, value in shares.items()})
     for label, f_in in (("7g2", F_SLOW), ("8g8", F_FAST)):
         table = run_chain(corner, f_in, f"chain_{label}")
-        figures[f"divides_{label}"] = float(divides(table, f_in, vdd))
-        rise = edges(table, "clk_out", vdd, table["time"][-1] - SETTLED)
-        figures[f"clkout_divides_{label}"] = float(exact_division(rise, 2 / f_in, 20))
+        figures[f"divides_{label}"] = float(divides(table, vdd))
+        figures[f"clkout_divides_{label}"] = float(clock_divides(table, vdd))
     figures["input_cap_ff"] = input_capacitance_ff(corner)
 
     oscillator = run_chain(corner, None, "chain_vco")
     settled = oscillator["time"] > oscillator["time"][-1] - SETTLED
-    f_vco = measure.frequency(oscillator["time"][settled],
+    f_vco = waves.frequency(oscillator["time"][settled],
                               (oscillator["tank_p"] - oscillator["tank_n"])[settled], 0.0)
     figures["vco_ghz"] = f_vco / 1e9
-    figures["divides_vco"] = float(divides(oscillator, f_vco, vdd, VCO_RELEASE))
+    figures["divides_vco"] = float(divides(oscillator, vdd, VCO_RELEASE))
     figures["chain_delay_vco_ps"] = traced_delay(oscillator, vdd, "fb") * 1e12
     return figures
 
 
 if __name__ == "__main__":
-    spice.main(measure_chain)
+    spice.main(measure)

@@ -21,15 +21,18 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # SCHEDULE (ns)
+# The parts are shorter than the plan's (250 ns, 30 cycles, 100 cycles) so that one corner fits
+# in CI: the whole loop costs about 6 CPU seconds a nanosecond. Part 3 starts from a vctrl preset
+# at its predicted settled value, so it needs no type-I settling time of its own.
 RELEASE = 12          # dividers leave reset
 ALIGN = 22            # reference phase moved onto fb
 ALIGN_RAMP = 4
-PUMP_ON = 34          # part 1: pump on, injection off
-PART2 = PUMP_ON + 250         # part 2: pump held, injection on at the reset code
-TRIM = PART2 + 30 * 4         # offset read, code corrected
-LEAD_CODE = TRIM + 12 * 4     # lead read at the corrected code, neighbour set
-PART3 = LEAD_CODE + 12 * 4    # lead read at the neighbour; both loops from a 20 ps step
-END = PART3 + 100 * 4
+PUMP_ON = 30          # part 1: pump on, injection off
+PART2 = PUMP_ON + 130         # part 2: pump held, injection on at the reset code
+TRIM = PART2 + 20 * 4         # offset read, code corrected
+LEAD_CODE = TRIM + 8 * 4      # lead read at the corrected code, neighbour set
+PART3 = LEAD_CODE + 8 * 4     # lead read at the neighbour; both loops from a 20 ps step
+END = PART3 + 50 * 4
 PHASE_STEP = 20e-12
 KICK = 10             # ns over which the vctrl preset charge is delivered
 EDGE = 30e-12
@@ -254,8 +257,8 @@ def analyse(table, figures, vdd):
     result["phase_wander_ps"] = float(np.max(np.abs(tail - final)) * 1e12)
 
     centres, errors = static_errors(table, PART3 * 1e-9, end)
-    late = errors[centres >= end - 16 * CYCLE]
-    early = errors[(centres >= end - 100e-9 - 16 * CYCLE) & (centres < end - 100e-9)]
+    late = errors[centres >= end - 8 * CYCLE]
+    early = errors[(centres >= end - 100e-9 - 8 * CYCLE) & (centres < end - 100e-9)]
     result["static_error_ps"] = abs(float(np.mean(late))) * 1e12
     result["drift_ps"] = abs(float(np.mean(late) - np.mean(early))) * 1e12
 
@@ -293,7 +296,8 @@ def measure_lock(corner):
     if table["time"][-1] < END * 1e-9 - 1e-12:
         raise spice.SimulationError(f"the loop run stopped at {table['time'][-1] * 1e9:.1f} ns")
     result = analyse(table, figures, corner.vdd)
-    result["band"] = preset["band"]
+    for key in ("band", "kvco_mhz_per_v", "icp_code", "beta", "beta_from_bench", "filter_pf"):
+        result[key] = preset[key]
     result["vctrl_preset_v"] = preset["vctrl"]
     result["cpu_s"] = cpu
     return result

@@ -19,7 +19,7 @@ WIRE = 3e-15           # wire on up and dn, as in the top level
 LOGIC = 2e-15          # logic input and wire on lead, early and late
 
 # gate widths (p, n) in um that the charge pump's switch drivers hang on each output
-PUMP_GATES = {"up": (2, 2), "up_b": (4, 1), "dn": (1, 1), "dn_b": (2, 1)}
+PUMP_GATES = {"up": (1, 2), "up_b": (4, 1), "dn": (1, 1), "dn_b": (5, 1.5)}
 
 SIGNALS = ["up", "up_b", "dn", "dn_b", "lead", "early", "late"]
 

@@ -9,6 +9,7 @@ FREF = 250e6
 ICP_UNIT_UA = 50.0
 KVCO_PLAN_MHZ_PER_V = 600.0
 KICK_S = 10e-9
+BETA_PLAN = 0.2
 
 
 def icp_code(kvco_mhz_per_v):
@@ -45,10 +46,17 @@ def loop_presets(corner):
     import pulse
     import vco
 
-    band, vctrl, kvco = vco.operating_point(corner)
-    beta = pulse.measure(corner)["beta"]
+    band, vctrl, kvco = vco.tuning(corner)
+    # the pulse bench cannot always fit beta; the preset charge then uses the plan's value
+    try:
+        beta = pulse.measure(corner)["beta"]
+    except spice.SimulationError:
+        beta = float("nan")
+    beta_from_bench = math.isfinite(beta) and 0.05 < beta < 1
+    if not beta_from_bench:
+        beta = BETA_PLAN
     capacitance = filter_capacitance(corner)
-    return {"band": band, "vctrl": vctrl, "kvco_mhz_per_v": kvco, "icp_code": icp_code(kvco),
-            "step": delay.mean_step_ps(corner), "beta": beta, "filter_pf": capacitance * 1e12,
-            "kick_gain": kick_gain(capacitance, beta, kvco * 1e6),
+    return {"band": band, "vctrl": vctrl, "kvco_mhz_per_v": kvco / 1e6,
+            "icp_code": icp_code(kvco / 1e6), "step": delay.mean_step_ps(corner), "beta": beta,
+            "beta_from_bench": float(beta_from_bench), "filter_pf": capacitance * 1e12, "kick_gain": kick_gain(capacitance, beta, kvco),
             "kick_high": 0.75, "kick_low": 0.35}

@@ -13,23 +13,25 @@ import vco  # noqa: E402
 
 # PULSE TRAINS
 # A short probe train, 9 ps a period slower than the oscillator, walks across its phase and
-# gives the mean frequency shift of the pulses. Vctrl is then set so that a 250 MHz train sits
-# at the centre of the lock range, the oscillator locks, the train steps 20 ps late after LOCK
-# pulses, and beta is read from the decay of the landing error over the pulses that follow.
+# gives the range of the frequency pull of the pulses. Vctrl is then set so that a 250 MHz
+# train sits at the centre of the lock range, the oscillator locks, the train steps 5 ps late
+# after LOCK pulses, and beta is read from the decay of the landing error that follows.
+# The step is kept small because one pulse corrects at most about 2 ps, so a 20 ps step reads
+# that limit rather than beta.
 PERIOD = 4e-9
 PROBE = 4.009e-9
 RISE = 35e-12           # edge from the delay line, 0 to 100 %
 SOURCE = "100"          # its output resistance
-PROBES = 10
-LOCK = 16
-AFTER = 14
-STEP = 20e-12
+PROBES = 14
+LOCK = 14
+AFTER = 12
+STEP = 5e-12
 FIRST = 6e-9
 
 
-def edge_times(period=PERIOD, count=LOCK + AFTER, step=STEP):
+def edge_times(period=PERIOD, count=LOCK + AFTER, step=STEP, first=FIRST):
     index = np.arange(count)
-    return FIRST + period * index + step * (index >= LOCK)
+    return first + period * index + step * (index >= LOCK)
 
 
 def edge_source(corner, edges, period):
@@ -41,7 +43,8 @@ def edge_source(corner, edges, period):
 
 
 def train(corner, name, band, vctrl, edges, period):
-    """Oscillator driven by pulse_gate from EDGES; returns time, diff, inj, tank_p and the pulse peaks."""
+    """Oscillator driven by pulse_gate from EDGES. Returns the waveforms and, for each pulse at
+    inj, the time and level of its peak and its half-swing width."""
     body = "\n".join([
         vco.fixture(corner, band=band, vctrl=vctrl, inj="edge"),
         edge_source(corner, edges, period),
@@ -139,20 +142,41 @@ def measure(corner):
     edges = edge_times(PROBE, PROBES, 0.0)
     table, peaks = train(corner, "pulse_probe", band, vctrl, edges, PROBE)
     offsets, period = landing(table["time"], table["diff"], edges, peaks[:, 0])
-    # The landing moves by PROBE - PERIOD plus the period error and the mean pull of the
-    # pulses; the 250 MHz train needs the last two to cancel.
-    excess = (np.mean(np.diff(offsets)) - (PROBE - PERIOD)) / PERIOD
+    # The landing moves by PROBE - PERIOD plus the period error and the pull of the pulses.
+    # The middle of the range of the moves marks the centre of the lock range. Their mean does
+    # not, because the pull curve is far from a sine.
+    moves = np.diff(offsets)
+    excess = ((moves.max() + moves.min()) / 2 - (PROBE - PERIOD)) / PERIOD
     vctrl -= excess * vco.TARGET / kvco
 
+    # FIRST LANDING
+    # The lock run matches an idle run up to its first edge, so that edge is placed for a
+    # first pulse peak on a zero crossing, close to where lock settles.
+    delay = float(np.mean(peaks[:, 0] - edges))
+    idle = spice.run(corner, "pulse_idle", "\n".join([
+        vco.fixture(corner, band=band, vctrl=vctrl), ".control", "set num_threads=1",
+        "option method=trap", f"tran 2.5p {FIRST:.6g} 0 2.5p", "let diff = v(tank_p) - v(tank_n)",
+        "wrdata idle.txt diff", ".endc"])).table("idle.txt", ["diff"])
+    rising = waves.crossings(idle["time"], idle["diff"], 0.0, "rise")
+    rising = rising[rising > FIRST - 1.5e-9]
+    slope, start = np.polyfit(np.arange(rising.size), rising, 1)
+    first = start + np.ceil((FIRST - start) / slope) * slope - delay
+
     # LOCK AND STEP
-    edges = edge_times()
+    edges = edge_times(first=first)
     table, peaks = train(corner, "pulse_lock", band, vctrl, edges, PERIOD)
     time, diff = table["time"], table["diff"]
     offsets, period = landing(time, diff, edges, peaks[:, 0])
-    drift = offsets[LOCK - 1] - offsets[LOCK - 2]
-    if abs(drift) > 1e-12:
-        raise spice.SimulationError(f"not locked before the step: the landing still moves {drift * 1e12:.2f} ps a pulse")
+    drift = np.abs(np.diff(offsets[LOCK - 4:LOCK])).max()
     beta, spread = decay_share(offsets[LOCK:])
+    # Beta is nan when the oscillator did not hold lock before the step. The slow varactor bias
+    # adds a creep after the first pulses, so a poor single-decay fit is flagged, not hidden.
+    if drift > 0.6e-12:
+        print(f"note: no beta, the landing still moved {drift * 1e12:.2f} ps a pulse before the step",
+              file=sys.stderr)
+        beta = float("nan")
+    elif spread > 0.2e-12:
+        print(f"note: the decay fit for beta misses by {spread * 1e12:.2f} ps rms", file=sys.stderr)
 
     # OVERDRIVE AT THE ZERO CROSSING
     # Both tank nodes meet there, and that is the source level the injection pair sees.

@@ -14,7 +14,6 @@ BANDS = range(8)
 WINDOW = (0.3, 0.9)
 VCTRL = np.round(np.linspace(WINDOW[0], WINDOW[1], 9), 4)
 TARGET = 8.0e9
-DIVIDER_INPUT = "10f"  # each side, stands in for the 8 GHz divider input until it lands
 
 # VCTRL SWEEP
 # The varactor gate bias settles with a time constant near 3 ns, so a ramp reads the tuning
@@ -34,11 +33,10 @@ def ports(corner, cell):
     return found.group(1).split() if found else None
 
 
-def designed(corner, cell, expected):
+def require(corner, cell, expected):
     have = ports(corner, cell)
-    if have is None:
-        raise spice.SimulationError(f"the netlist holds no {cell}")
-    return have == expected
+    if have != expected:
+        raise spice.SimulationError(f"{cell} in the netlist has ports {have}, not {expected}")
 
 
 def fixture(corner, band=0, vctrl=0.6, inj="idle"):
@@ -62,19 +60,13 @@ def fixture(corner, band=0, vctrl=0.6, inj="idle"):
         "Rdiv4 ib_div4 0 5k",
         "Rcp ib_cp 0 5k",
     ]
-    if designed(corner, "cml_divider", ["in_p", "in_n", "out_p", "out_n", "ibias", "vdd", "vss"]):
-        lines.append("Xdiv tank_p tank_n div_p div_n ib_div8 vdd 0 cml_divider")
-    else:
-        print(f"note: cml_divider is a placeholder, {DIVIDER_INPUT} on each tank node instead",
-              file=sys.stderr)
-        lines += [f"XCDP tank_p 0 cparasitic c={DIVIDER_INPUT}",
-                  f"XCDN tank_n 0 cparasitic c={DIVIDER_INPUT}",
-                  "Rdiv8 ib_div8 0 5k"]
-    if not designed(corner, "pulse_gate", ["in", "inj_en", "inj", "vdd", "vss"]):
-        raise spice.SimulationError("pulse_gate is still a placeholder")
-    gate = "0" if inj == "idle" else inj
-    lines.append(f"Xpulse {gate} vdd inj vdd 0 pulse_gate")
-    lines.append(".ic v(tank_p)=0.65 v(tank_n)=0.45")
+    require(corner, "cml_divider", ["in_p", "in_n", "out_p", "out_n", "ibias", "vdd", "vss"])
+    require(corner, "pulse_gate", ["in", "inj_en", "inj", "vdd", "vss"])
+    lines += [
+        "Xdiv tank_p tank_n div_p div_n ib_div8 vdd 0 cml_divider",
+        f"Xpulse {'0' if inj == 'idle' else inj} vdd inj vdd 0 pulse_gate",
+        ".ic v(tank_p)=0.65 v(tank_n)=0.45",
+    ]
     return "\n".join(lines)
 
 

@@ -37,7 +37,7 @@ XM24 s1 inj_en vss vss sg13_lv_nmos w=36u l=0.13u ng=6 ad=5.22p as=6.96p pd=37.7
 
 * OUTPUT
 XM25 top stop vdd vdd sg13_lv_pmos w=64u l=0.13u ng=11 ad=10.12p as=10.12p pd=73.3u ps=73.3u ; stacked pull-up, twice the width a single device would need
-XM26 inj start top vdd sg13_lv_pmos w=64u l=0.13u ng=11 ad=10.12p as=10.12p pd=73.3u ps=73.3u ; lifts 45 fF to full swing in about 20 ps at typical
+XM26 inj start top vdd sg13_lv_pmos w=64u l=0.13u ng=11 ad=10.12p as=10.12p pd=73.3u ps=73.3u ; lifts 45 fF from 10 to 90 % in about 26 ps at typical
 XM27 inj start vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; holds inj low between pulses
 XM28 inj stop vss vss sg13_lv_nmos w=32u l=0.13u ng=5 ad=5.568p as=5.568p pd=40.14u ps=40.14u ; ends the pulse, overpowers XM25 and XM26 while stop rises
 
