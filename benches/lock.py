@@ -284,6 +284,15 @@ def analyse(table, figures, vdd):
     return result
 
 
+def write_trace(path, table, vdd):
+    """Per reference cycle: fb-minus-ref offset and vctrl, for the datasheet's plot."""
+    times, offsets = per_cycle_offsets(table, vdd / 2, PUMP_ON * 1e-9, END * 1e-9)
+    vctrl = np.interp(times, table["time"], table["vctrl"])
+    rows = ["time_ns,offset_ps,vctrl_v"] + [f"{t * 1e9:.3f},{o * 1e12:.3f},{v:.5f}"
+                                           for t, o, v in zip(times, offsets, vctrl)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def measure_lock(corner):
     preset = presets.loop_presets(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -296,6 +305,7 @@ def measure_lock(corner):
     if table["time"][-1] < END * 1e-9 - 1e-12:
         raise spice.SimulationError(f"the loop run stopped at {table['time'][-1] * 1e9:.1f} ns")
     result = analyse(table, figures, corner.vdd)
+    write_trace(corner.folder / "lock_trace.csv", table, corner.vdd)
     for key in ("band", "kvco_mhz_per_v", "icp_code", "beta", "beta_from_bench", "filter_pf"):
         result[key] = preset[key]
     result["vctrl_preset_v"] = preset["vctrl"]

@@ -15,23 +15,29 @@ import vco  # noqa: E402
 # A short probe train, 9 ps a period slower than the oscillator, walks across its phase and
 # gives the range of the frequency pull of the pulses. Vctrl is then set so that a 250 MHz
 # train sits at the centre of the lock range, the oscillator locks, the train steps 5 ps late
-# after LOCK pulses, and beta is read from the decay of the landing error that follows.
+# after LOCK pulses, and beta is read from the landing error that follows.
 # The step is kept small because one pulse corrects at most about 2 ps, so a 20 ps step reads
 # that limit rather than beta.
 PERIOD = 4e-9
 PROBE = 4.009e-9
 RISE = 35e-12           # edge from the delay line, 0 to 100 %
 SOURCE = "100"          # its output resistance
-PROBES = 14
-LOCK = 14
-AFTER = 12
+PROBES = 16
+WARM = 2                # probe moves left out while the first pulses upset the amplitude
+LOCK = (16, 32)         # pulses before the step, a longer train only if the first does not lock
+AFTER = 10
 STEP = 5e-12
 FIRST = 6e-9
 
+# LOCK AND FIT RULES
+LOCKED = 0.05e-12       # largest landing move over the last SETTLED pulses before the step
+SETTLED = 3
+FIT_RMS = 0.1e-12       # largest rms misfit of the decay after the first corrected pulse
 
-def edge_times(period=PERIOD, count=LOCK + AFTER, step=STEP, first=FIRST):
+
+def edge_times(period=PERIOD, count=LOCK[0] + AFTER, step=STEP, first=FIRST, lock=LOCK[0]):
     index = np.arange(count)
-    return first + period * index + step * (index >= LOCK)
+    return first + period * index + step * (index >= lock)
 
 
 def edge_source(corner, edges, period):
@@ -39,12 +45,13 @@ def edge_source(corner, edges, period):
     for rise in edges:
         points += [(rise, 0.0), (rise + RISE, corner.vdd),
                    (rise + period / 2, corner.vdd), (rise + period / 2 + RISE, 0.0)]
-    return "Vedge edge_src 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+    # Times are written to 0.1 fs because six digits round a 100 ns edge by up to 0.5 ps.
+    return "Vedge edge_src 0 pwl(" + " ".join(f"{t:.9e} {v:.4g}" for t, v in points) + ")"
 
 
 def train(corner, name, band, vctrl, edges, period):
     """Oscillator driven by pulse_gate from EDGES. Returns the waveforms and, for each pulse at
-    inj, the time and level of its peak and its half-swing width."""
+    inj, the time and level of its peak, its half-swing width and the middle of that width."""
     body = "\n".join([
         vco.fixture(corner, band=band, vctrl=vctrl, inj="edge"),
         edge_source(corner, edges, period),
@@ -69,7 +76,8 @@ def train(corner, name, band, vctrl, edges, period):
         found = waves.pulses(time[window], inj[window], (base + inj[index]) / 2)
         if len(found) != 1:
             raise spice.SimulationError(f"{name}: {len(found)} pulses at inj after the edge at {edge * 1e9:.2f} ns")
-        peaks.append((time[index], inj[index], found[0][1]))
+        rise, width = found[0]
+        peaks.append((time[index], inj[index], width, rise + width / 2))
     return table, np.array(peaks)
 
 
@@ -105,18 +113,18 @@ def threshold(corner, gate, level):
     return spice.run(corner, "pulse_vth", body).figure("vth")
 
 
-def landing(time, diff, edges, peak_times):
-    """Time from the oscillator's rising zero crossing to each pulse peak, projected from the
+def landing(time, diff, edges):
+    """Time from the oscillator's last rising zero crossing to each edge, projected from the
     cycles between 1.5 ns and 0.1 ns before the edge so that no pulse disturbs the reading,
     unwrapped over the train, and the mean oscillator period."""
     rising = waves.crossings(time, diff, 0.0, "rise")
     offsets, periods = [], []
-    for edge, peak in zip(edges, peak_times):
+    for edge in edges:
         before = rising[(rising > edge - 1.5e-9) & (rising < edge - 0.1e-9)]
         if before.size < 5:
             raise spice.SimulationError(f"no oscillation before the pulse at {edge * 1e9:.2f} ns")
         slope, start = np.polyfit(np.arange(before.size), before, 1)
-        offsets.append((peak - start) % slope)
+        offsets.append((edge - start) % slope)
         periods.append(slope)
     period = float(np.mean(periods))
     return np.unwrap(np.array(offsets) * 2 * np.pi / period) * period / (2 * np.pi), period
@@ -126,7 +134,7 @@ def decay_share(error):
     """1 - r of the best fit ERROR[n] = settled + size * r**n, searched over r, and the rms misfit."""
     count = np.arange(error.size)
     best = None
-    for ratio in np.linspace(0.2, 0.99, 791):
+    for ratio in np.linspace(0.01, 0.995, 986):
         basis = np.column_stack([np.ones(error.size), ratio ** count])
         coeffs = np.linalg.lstsq(basis, error, rcond=None)[0]
         spread = float(np.sqrt(np.mean((basis @ coeffs - error) ** 2)))
@@ -135,48 +143,86 @@ def decay_share(error):
     return 1 - best[1], best[0]
 
 
-def measure(corner):
-    band, vctrl, kvco = vco.tuning(corner)
+def stable_landing(offsets, moves, middle, half):
+    """Landing, modulo HALF a period, where the probe's move falls through MIDDLE. Once the
+    oscillator is centred, that is where the pull of one pulse cancels the drift between pulses."""
+    found = []
+    for k in range(moves.size - 1):
+        if moves[k] > middle >= moves[k + 1]:
+            share = (moves[k] - middle) / (moves[k] - moves[k + 1])
+            found.append(offsets[k] + share * (offsets[k + 1] - offsets[k]))
+    if not found:
+        raise spice.SimulationError("pulse_probe: the pull of the pulses never falls through its middle")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(found) / half)))
+    return (angle / (2 * np.pi) % 1) * half
 
-    # CENTRE OF THE LOCK RANGE
-    edges = edge_times(PROBE, PROBES, 0.0)
-    table, peaks = train(corner, "pulse_probe", band, vctrl, edges, PROBE)
-    offsets, period = landing(table["time"], table["diff"], edges, peaks[:, 0])
-    # The landing moves by PROBE - PERIOD plus the period error and the pull of the pulses.
-    # The middle of the range of the moves marks the centre of the lock range. Their mean does
-    # not, because the pull curve is far from a sine.
-    moves = np.diff(offsets)
-    excess = ((moves.max() + moves.min()) / 2 - (PROBE - PERIOD)) / PERIOD
-    vctrl -= excess * vco.TARGET / kvco
 
-    # FIRST LANDING
-    # The lock run matches an idle run up to its first edge, so that edge is placed for a
-    # first pulse peak on a zero crossing, close to where lock settles.
-    delay = float(np.mean(peaks[:, 0] - edges))
+def first_edge(corner, band, vctrl, target, half):
+    """Time of a first edge at landing TARGET on the idle oscillator, no later than FIRST.
+    The lock run matches the idle run up to that edge."""
     idle = spice.run(corner, "pulse_idle", "\n".join([
         vco.fixture(corner, band=band, vctrl=vctrl), ".control", "set num_threads=1",
         "option method=trap", f"tran 2.5p {FIRST:.6g} 0 2.5p", "let diff = v(tank_p) - v(tank_n)",
         "wrdata idle.txt diff", ".endc"])).table("idle.txt", ["diff"])
     rising = waves.crossings(idle["time"], idle["diff"], 0.0, "rise")
     rising = rising[rising > FIRST - 1.5e-9]
-    slope, start = np.polyfit(np.arange(rising.size), rising, 1)
-    first = start + np.ceil((FIRST - start) / slope) * slope - delay
+    if rising.size < 5:
+        raise spice.SimulationError("pulse_idle: no oscillation before the first edge")
+    start = np.polyfit(np.arange(rising.size), rising, 1)[1]
+    return start + np.floor((FIRST - target - start) / half) * half + target
+
+
+def measure(corner):
+    band, vctrl, kvco = vco.tuning(corner)
+
+    # CENTRE OF THE LOCK RANGE
+    # Landings are read against the source edges, never the pulse peaks, because a peak falls on
+    # the 2.5 ps time grid and would add up to 1.4 ps of noise to each reading.
+    edges = edge_times(PROBE, PROBES, 0.0)
+    table, peaks = train(corner, "pulse_probe", band, vctrl, edges, PROBE)
+    offsets, period = landing(table["time"], table["diff"], edges)
+    # The landing moves by PROBE - PERIOD plus the period error and the pull of the pulses.
+    # The middle of the range of the moves marks the centre of the lock range. Their mean does
+    # not, because the pull curve is far from a sine.
+    offsets = offsets[WARM:]
+    moves = np.diff(offsets)
+    middle = (moves.max() + moves.min()) / 2
+    vctrl -= (middle - (PROBE - PERIOD)) / PERIOD * vco.TARGET / kvco
+
+    # FIRST LANDING
+    # The first pulse is aimed at the landing where lock settles, because at slow the pull is
+    # weak and a 3 ps start error takes about 30 pulses to die out. Both zero crossings pull,
+    # so that landing repeats every half period.
+    target = stable_landing(offsets[:-1], moves, middle, period / 2)
+    first = first_edge(corner, band, vctrl, target, period / 2)
 
     # LOCK AND STEP
-    edges = edge_times(first=first)
-    table, peaks = train(corner, "pulse_lock", band, vctrl, edges, PERIOD)
-    time, diff = table["time"], table["diff"]
-    offsets, period = landing(time, diff, edges, peaks[:, 0])
-    drift = np.abs(np.diff(offsets[LOCK - 4:LOCK])).max()
-    beta, spread = decay_share(offsets[LOCK:])
-    # Beta is nan when the oscillator did not hold lock before the step. The slow varactor bias
-    # adds a creep after the first pulses, so a poor single-decay fit is flagged, not hidden.
-    if drift > 0.6e-12:
-        print(f"note: no beta, the landing still moved {drift * 1e12:.2f} ps a pulse before the step",
+    for lock in LOCK:
+        edges = edge_times(count=lock + AFTER, first=first, lock=lock)
+        table, peaks = train(corner, f"pulse_lock{lock}", band, vctrl, edges, PERIOD)
+        time, diff = table["time"], table["diff"]
+        offsets, period = landing(time, diff, edges)
+        drift = np.abs(np.diff(offsets[lock - SETTLED - 1:lock])).max()
+        if drift <= LOCKED:
+            break
+        print(f"note: the landing still moved {drift * 1e12:.3f} ps a pulse after {lock} pulses",
               file=sys.stderr)
-        beta = float("nan")
-    elif spread > 0.2e-12:
-        print(f"note: the decay fit for beta misses by {spread * 1e12:.2f} ps rms", file=sys.stderr)
+    else:
+        raise spice.SimulationError(f"no lock: the landing still moved {drift * 1e12:.3f} ps a pulse "
+                                    f"after {lock} pulses, more than {LOCKED * 1e12:.3f} ps")
+
+    # BETA
+    # The step adds to the landing before pulse LOCK. Beta is the share of that error that the
+    # first pulse removes, against the landing that held before the step.
+    held = offsets[lock - 1]
+    error = offsets[lock] - held
+    beta = (offsets[lock] - offsets[lock + 1]) / error
+    settled, spread = decay_share(offsets[lock + 1:])
+    if not (np.isfinite(beta) and np.isfinite(settled)):
+        raise spice.SimulationError("beta could not be read from the landing after the step")
+    if spread > FIT_RMS:
+        raise spice.SimulationError(f"the decay after the step misses a single exponential by "
+                                    f"{spread * 1e12:.3f} ps rms, more than {FIT_RMS * 1e12:.3f} ps")
 
     # OVERDRIVE AT THE ZERO CROSSING
     # Both tank nodes meet there, and that is the source level the injection pair sees.
@@ -185,14 +231,21 @@ def measure(corner):
     level = float(np.mean(np.interp(zeros, time, table["tank_p"])))
     peak = float(np.mean(peaks[:, 1]))
     vth = threshold(corner, peak, level)
+
+    # Landing of the half-swing middle of the pulse on the nearest zero crossing, late positive
+    centre = held + float(np.mean(peaks[:lock, 3] - edges[:lock]))
     return {
         "width_ps": peaks[:, 2].max() * 1e12,
         "beta": beta,
+        "beta_settled": settled,
+        "beta_fit_rms_ps": spread * 1e12,
         "overdrive_mv": (peak - level - vth) * 1e3,
         "peak_v": peak,
         "crossing_v": level,
-        "landing_ps": (offsets[LOCK - 1] % (period / 2)) * 1e12,
-        "fit_spread_ps": spread * 1e12,
+        "landing_ps": ((centre + period / 4) % (period / 2) - period / 4) * 1e12,
+        "lock_pulses": lock,
+        "lock_drift_ps": drift * 1e12,
+        "step_error_ps": error * 1e12,
     }
 
 

@@ -181,6 +181,10 @@ def measure(corner):
         if hit:
             figures[f"kvco_b{band}_mhz_per_v"] = hit[1] / 1e6
     band, vctrl, _ = nearest_band(curves)
+    rows = ["band,vctrl_v,freq_ghz"] + [f"{b},{v:.4f},{f / 1e9:.5f}"
+                                         for b, (volts, freq, _) in curves.items()
+                                         for v, f in zip(volts, freq)]
+    (corner.folder / "tuning.csv").write_text("\n".join(rows) + "\n")
     figures["band_8g"] = band
     figures["vctrl_8g_v"] = vctrl
     figures["power_mw"] = curves[band][2] * 1e3
