@@ -177,7 +177,7 @@ def measure(corner):
 
     # CENTRE OF THE LOCK RANGE
     # Landings are read against the source edges, never the pulse peaks, because a peak falls on
-    # the 2.5 ps time grid and would add up to 1.4 ps of noise to each reading.
+    # the 2.5 ps time grid and would add up to 1.25 ps of error to each reading.
     edges = edge_times(PROBE, PROBES, 0.0)
     table, peaks = train(corner, "pulse_probe", band, vctrl, edges, PROBE)
     offsets, period = landing(table["time"], table["diff"], edges)
@@ -213,10 +213,12 @@ def measure(corner):
 
     # BETA
     # The step adds to the landing before pulse LOCK. Beta is the share of that error that the
-    # first pulse removes, against the landing that held before the step.
-    held = offsets[lock - 1]
-    error = offsets[lock] - held
-    beta = (offsets[lock] - offsets[lock + 1]) / error
+    # first pulse removes. The drift left over from locking is extended as a straight line and
+    # taken out of both readings, because 0.02 ps of drift already moves beta by 0.004.
+    trend = offsets[lock - 1] - offsets[lock - 2]
+    error = offsets[lock] - offsets[lock - 1] - trend
+    left = offsets[lock + 1] - offsets[lock - 1] - 2 * trend
+    beta = 1 - left / error
     settled, spread = decay_share(offsets[lock + 1:])
     if not (np.isfinite(beta) and np.isfinite(settled)):
         raise spice.SimulationError("beta could not be read from the landing after the step")
@@ -233,7 +235,7 @@ def measure(corner):
     vth = threshold(corner, peak, level)
 
     # Landing of the half-swing middle of the pulse on the nearest zero crossing, late positive
-    centre = held + float(np.mean(peaks[:lock, 3] - edges[:lock]))
+    centre = offsets[lock - 1] + float(np.mean(peaks[:lock, 3] - edges[:lock]))
     return {
         "width_ps": peaks[:, 2].max() * 1e12,
         "beta": beta,

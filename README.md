@@ -24,7 +24,22 @@ bias -> VCO, divider and pump currents, vmid
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
+The full tables, with the runs that made them, are in `doc/datasheet.md`.
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | at most 7.8 | 7.298 | 7.101 | 7.363 | vco |
+| highest frequency (GHz) | at least 8.2 | 8.795 | 8.782 | 8.674 | vco |
+| band overlap (% of step) | at least 30 | 81.5 | 51.0 | 107.3 | vco |
+| largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
+| trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
+| pump mismatch, worst of 10 samples (%) | at most 3 | 2.33 | 2.13 | 2.42 | cp |
+LOCK_ROWS
+| bandwidth, phase margin, jitter, lock time | | not built | | | model |
+
+Rows that are not met, and parts not built yet, are listed with their reasons in
+`signoff/pending`.
 
 ## Using it
 
