@@ -43,7 +43,8 @@ class Corner:
 
 
 # printed by ngspice whenever a `stop when` breakpoint pauses a transient; resume then goes on
-PAUSED = ("doAnalyses: Too many iterations without convergence", "tran simulation interrupted")
+PAUSED = ("doAnalyses: Too many iterations without convergence", "tran simulation interrupted",
+          "simulation interrupted")
 
 
 def run(corner, name, body, includes=(), timeout=3600, paused=False):
