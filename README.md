@@ -35,10 +35,17 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.33 | 2.13 | 2.42 | cp |
-LOCK_ROWS
+| loop locked (whole transistor loop) | 1 | 0, not met | not run yet | not run yet | lock |
+| static phase error after trim (ps) | at most 10 | 21.3, not met | | | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -36.7, not met | | | lock |
+| power in the loop run (mW) | at most 35 | 12.5 | | | lock |
 | bandwidth, phase margin, jitter, lock time | | not built | | | model |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in
+The lock figures at typical come from one `signoff sim signoff/canlock.toml lock --corner typical`
+run (about 63 CPU minutes, 504 ns of simulated time). The loop settles with the pump alone and the
+trim finds the `lead` sign change, but the last part does not settle, so the loop is not yet
+locked on transistors. The slow and fast columns of the lock bench come only from CI's
+`signoff run`. Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 ## Using it

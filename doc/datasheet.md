@@ -23,7 +23,32 @@ phase margin, jitter and lock time have no figures.
 
 ## Whole loop
 
-LOCK_TABLE
+Figures from one `signoff sim signoff/canlock.toml lock --corner typical` run on the schematic,
+504 ns of simulated time in about 63 CPU minutes.
+
+| figure | typical | limit |
+|---|---|---|
+| locked | 0 | 1 |
+| part 1 settling, pump alone (ns) | 103 | |
+| fb-to-ref offset at the reset code 32, pump held (ps) | -8.4 | |
+| trim correction (codes), code used | +3, 36 | |
+| `lead` at code 35 and at 36 | 0 and 1 | must differ |
+| static error after trim (ps) | 21.3 | at most 10 |
+| change of static error over the last 100 ns (ps) | 7.4 | at most 0.5 in the lock rule |
+| fb-to-ref wander over the last 32 cycles (ps) | 5.1 | at most 1 in the lock rule |
+| reference spur at 4.0 GHz (dBc) | -36.7 | at most -40 |
+| oscillator over the last 32 cycles (GHz) | 7.99945 | |
+| supply power in the loop (mW) | 12.5 | at most 35 |
+
+With the pump alone (part 1) the loop settles within 103 ns, but the PFD and pump balance with
+`fb` 18 ps early. The trim, done with the pump held, cannot see that offset. When the pump is
+enabled again for part 3, vctrl rises by about 9 mV within two cycles although the phase detector
+asks for down, the 20 ps reference step adds to the error, and the oscillator slips to the neighbouring lock point 62.5 ps away. The loop then heads
+for a static error near 21 ps on the type-I time constant and has not settled by the end of the
+run. Inside the loop the pulse pulls about 10 % of the phase error a cycle, against 25 % on the
+pulse bench.
+
+![Lock transient at typical](lock_transient.png)
 
 The lock bench runs the whole transistor loop in one transient at a 2.5 ps step limit. The
 dividers leave reset at 12 ns and the reference phase is moved onto the first `fb` edges. Then:
@@ -66,7 +91,9 @@ nanosecond of simulated time.
 | mean trim step (ps) | 2.99 | 4.10 | 2.34 | |
 | trim range (ps) | 188.5 | 258.2 | 147.6 | at least 125 |
 | pulses moved by a code change after an edge | 0 | 0 | 0 | 0 |
-| pulse width at the pair's gate (ps) | PULSE_TABLE | | | at most 62 |
+| pulse width at the pair's gate, pulse bench (ps) | 41.9 | 59.6 | 31.3 | at most 62 |
+| β, share of a 5 ps step removed by one pulse, pulse bench | 0.251 | 0.133 | 0.392 | project rows, 0.15 to 0.25 |
+| injection pair overdrive at the crossing, pulse bench (mV) | 284 | 211 | 369 | project row, at least 150 |
 
 ## Charge pump and bias (cp bench)
 
