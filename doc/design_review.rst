@@ -24,7 +24,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - Tail source on top into the centre tap, NMOS pair to ground, tank common mode near one
        NMOS gate-source voltage, at least 0.15 V of overdrive on the injection pair at slow.
-     - ``pulse`` bench: ``overdrive_mv`` and ``beta`` at every corner.
+     - ``pulse`` bench: ``overdrive_mv`` and ``beta`` at every corner. Overdrive is 284, 211
+       and 369 mV at typical, slow and fast.
    * - R2
      - A trim code taken from a model without absolute divider delays lands anywhere within
        ±31 ps, so static error and spur fail at most corners.
@@ -32,8 +33,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - The lock bench holds the pump with injection on, measures the fb-to-ref offset on
        transistors and corrects the code, then checks that ``lead`` flips at the neighbour.
      - ``lock`` bench: ``offset_reset_ps``, ``trim_correction``, ``lead_at_code``,
-       ``lead_at_neighbour`` at every corner. The model's path delays come with the model
-       (not built yet).
+       ``lead_at_neighbour`` at every corner. At typical the offset at code 32 is -8.4 ps, the
+       correction +3 codes, and ``lead`` is 0 at code 35 and 1 at code 36. The model's path
+       delays come with the model (not built yet).
    * - R3
      - A lock detector built on ``lead`` never asserts in a noiseless run and can assert while
        the loop slips.
@@ -54,7 +56,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - A 55 ps pulse makes β vary about 5:1 over corners.
      - high
      - Conduction at most 30 ps at slow, so β follows conductance times width.
-     - ``pulse`` bench: ``width_ps`` and ``beta`` at every corner.
+     - ``pulse`` bench: ``width_ps`` and ``beta`` at every corner. β is 0.251, 0.133 and 0.392
+       at typical, slow and fast, so the fix is not yet met and stands in the pending list.
    * - R6
      - A full lock-count window and a counted end band push lock time past 30 µs.
      - high
@@ -69,7 +72,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - The lock bench settles vctrl on transistors with injection off at its own step, corrects
        the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step.
      - ``lock`` bench: ``part1_settle_ns``, ``settle_ns``, ``drift_ps`` and ``cpu_s`` at every
-       corner.
+       corner. At typical part 1 settles in 103 ns, the run costs about 63 CPU minutes, and part
+       3 does not settle (7.4 ps of drift), so the loop is not yet locked.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium
@@ -123,4 +127,6 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - The lock bench reports the static-error drift over the last 100 ns and holds it to
        0.05 ps in a row of its own.
-     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row.
+     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row, 7.4 ps at typical.
+       Still open: part 3 starts from a vctrl preset, but the preset leaves out the pump's own
+       balance offset.
