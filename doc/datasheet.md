@@ -41,12 +41,13 @@ Figures from one `signoff sim signoff/canlock.toml lock --corner typical` run on
 | supply power in the loop (mW) | 12.5 | at most 35 |
 
 With the pump alone (part 1) the loop settles within 103 ns, but the PFD and pump balance with
-`fb` 18 ps early. The trim, done with the pump held, cannot see that offset. When the pump is
-enabled again for part 3, vctrl rises by about 9 mV within two cycles although the phase detector
-asks for down, the 20 ps reference step adds to the error, and the oscillator slips to the neighbouring lock point 62.5 ps away. The loop then heads
-for a static error near 21 ps on the type-I time constant and has not settled by the end of the
-run. Inside the loop the pulse pulls about 10 % of the phase error a cycle, against 25 % on the
-pulse bench.
+`fb` 18 ps early. The trim, done with the pump held, cannot see that offset. At the start of part
+3 the bench's vctrl preset charge (30 fC over 10 ns) flows through the filter resistor and lifts
+vctrl by 12 mV for a few tens of nanoseconds, so the oscillator runs fast by several MHz, beyond
+the injection lock range, and slips to the neighbouring lock point 62.5 ps away. The loop then
+heads for a static error near 21 ps on the type-I time constant and has not settled by the end of
+the run. Inside the loop the pulse pulls about 10 % of the phase error a cycle, against 25 % on
+the pulse bench.
 
 ![Lock transient at typical](lock_transient.png)
 
