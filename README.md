@@ -35,14 +35,17 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.33 | 2.13 | 2.42 | cp |
-| loop locked (whole transistor loop) | 1 | 0, not met | not run yet | not run yet | lock |
+| loop locked (whole transistor loop) | 1 | 0, not met | no figure | FAST_LOCKED | lock |
 | static phase error after trim (ps) | at most 10 | 21.3, not met | | | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -36.7, not met | | | lock |
 | power in the loop run (mW) | at most 35 | 12.5 | | | lock |
 | bandwidth, phase margin, jitter, lock time | | not built | | | model |
 
 The lock figures at typical come from one `signoff sim signoff/canlock.toml lock --corner typical`
-run (about 63 CPU minutes, 504 ns of simulated time). The loop settles with the pump alone and the
+run (about 63 CPU minutes, 504 ns of simulated time). The same bench in a clean-clone run of
+`.ci/run` gave 21.9 ps, -36.7 dBc and 12.5 mW at typical (3635 CPU seconds), with the later
+pulse bench's β of 0.251 sizing the part 3 preset. At slow the loop run gives no figures, because
+its operating point does not converge (see `doc/failures/lock-slow-operating-point.md`). The loop settles with the pump alone and the
 trim finds the `lead` sign change, but the last part does not settle, so the loop is not yet
 locked on transistors. The slow and fast columns of the lock bench come only from CI's
 `signoff run`. Rows that are not met, and parts not built yet, are listed with their reasons in
@@ -62,7 +65,9 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 | `make bench BENCH=vco CORNER=slow` | one block bench at one corner |
 | `make corners` | the loop at every corner, one after the other |
 
-On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`.
+On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes
+well over the 30 minutes it aims at, about 100 minutes, because the whole transistor loop runs for
+about an hour at each corner and the slow corner runs to the bench's 90-minute time-out.
 
 ## Layout of the project
 
