@@ -35,7 +35,7 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.33 | 2.13 | 2.42 | cp |
-| loop locked (whole transistor loop) | 1 | 0, not met | no figure | FAST_LOCKED | lock |
+| loop locked (whole transistor loop) | 1 | 0, not met | no figure | not finished in this session | lock |
 | static phase error after trim (ps) | at most 10 | 21.3, not met | | | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -36.7, not met | | | lock |
 | power in the loop run (mW) | at most 35 | 12.5 | | | lock |
