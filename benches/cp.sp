@@ -1,6 +1,7 @@
 * cp: charge pump current, up/down mismatch, net charge per cycle and off leakage
 
 .param upon=1 dnon=0 enon=1 code0=1 code1=0 vhold=0.6
+.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0 trim6=0 trim7=0
 .param width=100p edge=40p lag=40p period=4n
 
 * SUPPLY AND CONTROLS
@@ -16,6 +17,14 @@ Ven cp_en 0 {vdd*enon}
 Vpreset preset 0 0
 Vicp0 icp0 0 {vdd*code0}
 Vicp1 icp1 0 {vdd*code1}
+Vbal0 bal0 0 {vdd*trim0}
+Vbal1 bal1 0 {vdd*trim1}
+Vbal2 bal2 0 {vdd*trim2}
+Vbal3 bal3 0 {vdd*trim3}
+Vbal4 bal4 0 {vdd*trim4}
+Vbal5 bal5 0 {vdd*trim5}
+Vbal6 bal6 0 {vdd*trim6}
+Vbal7 bal7 0 {vdd*trim7}
 
 * BIAS AND LOADS
 Xbias ib_vco ib_div8 ib_div4 ib_cp vmid vdd 0 bias
@@ -25,7 +34,8 @@ Vdiv4 ib_div4 0 0.5
 
 * PUMP INTO A HELD CONTROL VOLTAGE
 Vcpref ib_cp ibias 0
-Xpump up up_b dn dn_b cp_en preset icp0 icp1 vctrl vmid ibias vdd 0 charge_pump
+Xpump up up_b dn dn_b cp_en preset icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 vctrl vmid ibias vdd 0
++ charge_pump
 Vctrl vctrl 0 {vhold}
 
 * FILTER RESISTOR
@@ -120,16 +130,27 @@ end
 alterparam vhold = 0.6
 
 * OFF LEAKAGE, SWITCHES CLOSED AND OPEN
+* The balance trim at code 0 and at both ends, which must all put nothing into vctrl.
 alterparam code0 = 1
 alterparam code1 = 1
 alterparam enon = 0
-foreach state 0 1
-  alterparam upon = $state
-  alterparam dnon = $state
-  reset
-  dc vctrl 0.3 0.9 0.01
-  let peak = vecmax(abs(i(vctrl)))
-  let {$keep}.leak = {$keep}.leak + (peak gt {$keep}.leak) * (peak - {$keep}.leak)
+foreach trim 0 127 128
+  let trimbits = $trim
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = floor(trimbits / 2 ^ $bit) % 2
+    alterparam trim$bit = $&level
+  end
+  foreach state 0 1
+    alterparam upon = $state
+    alterparam dnon = $state
+    reset
+    dc vctrl 0.3 0.9 0.01
+    let peak = vecmax(abs(i(vctrl)))
+    let {$keep}.leak = {$keep}.leak + (peak gt {$keep}.leak) * (peak - {$keep}.leak)
+  end
+end
+foreach bit 0 1 2 3 4 5 6 7
+  alterparam trim$bit = 0
 end
 
 * FILTER RESISTOR AND BIAS OUTPUTS

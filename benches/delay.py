@@ -92,7 +92,7 @@ def sweep(corner, codes=CODES, name="delay_sweep"):
     table = simulate(corner, name, schedule, cycles)
     measured = cycle_pulses(table, corner, cycles)
 
-    delays, widths, peaks, offsets = [], [], [], []
+    delays, widths, peaks, offsets, phases = [], [], [], [], []
     for index in range(WARM, cycles):
         cycle = measured[index]
         if len(cycle["pulses"]) != 1 or len(cycle["line"]) != 1:
@@ -104,11 +104,13 @@ def sweep(corner, codes=CODES, name="delay_sweep"):
         widths.append(width * 1e12)
         peaks.append(cycle["peak"])
         offsets.append((cycle["line"][0] - cycle["reference"]) * 1e12)
+        phases.append(cycle["reference"] - index * PERIOD)
 
     window = table["time"] >= WARM * PERIOD
     power = -np.mean(table["idd"][window]) * corner.vdd * 1e6
     return {"codes": codes, "delay_ps": np.array(delays), "width_ps": np.array(widths),
             "peak_v": np.array(peaks), "line_offset_ps": float(np.mean(offsets)),
+            "reference_s": float(np.mean(phases)),
             "power_uw": power, "first_slope": first_stage_slope(table, corner)}
 
 

@@ -236,6 +236,22 @@ def chain_delay_ps(corner):
     return traced_delay(table, corner.vdd, "fb") * 1e12
 
 
+def loop_timing(corner):
+    """Tank-to-fb and tank-to-fbq delays and the 10-90 % rise time of fb, for the loop's
+    behavioural divider."""
+    table = run_chain(corner, F_IN, "chain_8g0")
+    vdd = corner.vdd
+    to_fb = traced_delay(table, vdd, "fb")
+    after = table["time"][-1] - SETTLED
+    fb = edges(table, "fb", vdd, 0.0)
+    _, fb_to_fbq = cause(edges(table, "fbq", vdd, RELEASE + 1e-9), fb)
+    time, level = table["time"], table["fb"]
+    rises = [waves.crossings(time, level, share * vdd, "rise") for share in (0.1, 0.9)]
+    late = rises[1][rises[1] > after]
+    early = np.array([rises[0][rises[0] < edge][-1] for edge in late])
+    return {"fb_s": to_fb, "fbq_s": to_fb + fb_to_fbq, "fb_rise_s": float(np.mean(late - early))}
+
+
 def input_capacitance_ff(corner):
     """Capacitance at in_p of the 8 GHz divider at the tank common mode, in_n held, at 8 GHz."""
     body = f"""

@@ -1,5 +1,6 @@
-"""Phase detector, sign flop and lock window samplers on transistors, driven by CMOS edges."""
+"""Phase detector driving the charge pump, sign flop and lock window samplers on transistors."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -9,31 +10,48 @@ sys.path.insert(0, str(Path(__file__).parent))
 import measure as waves  # noqa: E402
 import spice  # noqa: E402
 
-PERIOD = 1e-9          # test cycle, shorter than the 4 ns reference to save run time
+PERIOD = 4e-9          # the reference cycle, so that a cycle's net pump charge is the loop's
 EDGE = 30e-12          # source edge, 0 to 100 %
-SETTLE = 4             # cycles at zero phase error before the staircase
-SPAN = 24              # staircase end, ps
-FINE = 1.5             # quarter-picosecond steps inside this, ps
-RETURN = 4             # the falling staircase covers the sign flip only, ps
+SETTLE = 4             # cycles at zero phase error, for the reset overlap
+LEAD_IN = 1            # cycles at the first staircase step, left out of the charge
+MARGIN = 16            # 1 ps steps this far beyond the expected sign flip and balance point, ps
+REACH = 96             # staircase ends, from the middle of the 1 ps steps, ps
+COARSE = 16            # steps outside the 1 ps steps, ps
+FINE = 1.5             # quarter-picosecond steps within this of the sign flip, both ways, ps
+GAIN = 0.1e-15         # net charge a cycle per ps at 100 uA, for the expected balance point
+FLAT = 5e-18           # a fall of the net charge smaller than this counts as flat, C
+SKEW_TO_FLIP = 1.2     # lead flips near this times the path skew at zero error
+STEP_LIMIT = 100e-12   # no tank in this bench, and the idle part of a cycle needs no short steps
+REF_WIRE = 8e-15       # ref_out and fb wires of the top level
+FB_WIRE = 4e-15
 WIRE = 3e-15           # wire on up and dn, as in the top level
 LOGIC = 2e-15          # logic input and wire on lead, early and late
+VCTRL = 0.6            # held control voltage
+ICP_CODE = 1           # nominal pump current, 100 uA
+BITS = 8               # balance trim, two's complement
+HOLD = 10e-9           # time at each trim code
+AVERAGE = 3e-9         # end of each hold that is averaged, settled to about 2 nA
+TRIM_STEP_LIMIT = 0.5e-9
 
-# gate widths (p, n) in um that the charge pump's switch drivers hang on each output
-PUMP_GATES = {"up": (1, 2), "up_b": (4, 1), "dn": (1, 1), "dn_b": (5, 1.5)}
-
-SIGNALS = ["up", "up_b", "dn", "dn_b", "lead", "early", "late"]
+SIGNALS = ["up", "up_b", "dn", "dn_b", "lead", "early", "late", "ivctrl"]
+CODES = np.arange(-2 ** (BITS - 1), 2 ** (BITS - 1))
 
 
 # STIMULUS
 
-def staircase():
-    """Phase errors in ps (fb edge minus ref edge), rising from -SPAN to SPAN, then falling
-    back over the sign flip."""
-    coarse = np.arange(-SPAN, SPAN + 0.5, 1.0)
-    fine = np.arange(-FINE, FINE + 0.125, 0.25)
-    rising = np.unique(np.round(np.concatenate([coarse, fine]), 3))
-    falling = rising[np.abs(rising) <= RETURN][::-1]
-    return rising, falling
+def staircase(low, high):
+    """Phase errors in ps (fb edge minus ref edge), rising, in 1 ps steps from LOW to HIGH and
+    coarse steps beyond."""
+    middle = 0.5 * (low + high)
+    below = np.arange(low - COARSE / 2, middle - REACH - 0.5, -COARSE)
+    above = np.arange(high + COARSE / 2, middle + REACH + 0.5, COARSE)
+    return np.unique(np.round(np.concatenate([below, np.arange(low, high + 0.5, 1.0), above]), 3))
+
+
+def fine_staircase(centre, width):
+    """Quarter-picosecond steps within WIDTH of CENTRE, rising and then falling."""
+    rising = np.round(centre + np.arange(-width, width + 0.125, 0.25), 3)
+    return rising, rising[::-1]
 
 
 def pwl(errors, vdd, shift):
@@ -64,7 +82,34 @@ def driver(name, source, out):
     return lines
 
 
-def deck(corner, errors):
+def bits(code):
+    return [(int(code) & (2 ** BITS - 1)) >> bit & 1 for bit in range(BITS)]
+
+
+def pump_lines(vdd, balance=None, vctrl=VCTRL, icp=ICP_CODE):
+    """Bias and pump into the held control voltage, loaded as in the cp bench. BALANCE gives
+    one source line a trim bit, or holds the trim at code 0."""
+    lines = [
+        "Xbias ib_vco ib_div8 ib_div4 ib_cp vmid vdd vss bias",
+        "Vvco vdd ib_vco 0.6",
+        "Vdiv8 ib_div8 vss 0.5",
+        "Vdiv4 ib_div4 vss 0.5",
+        f"Ven cp_en vss {vdd}",
+        "Vpreset preset vss 0",
+        f"Vicp0 icp0 vss {vdd * (icp & 1)}",
+        f"Vicp1 icp1 vss {vdd * (icp >> 1)}",
+    ]
+    if balance is None:
+        lines += [f"Vbal{bit} bal{bit} vss 0" for bit in range(BITS)]
+    else:
+        lines += balance
+    trim = " ".join(f"bal{bit}" for bit in range(BITS))
+    lines += [f"Xpump up up_b dn dn_b cp_en preset icp0 icp1 {trim} vctrl vmid ib_cp vdd vss charge_pump",
+              f"Vctrl vctrl vss {vctrl}"]
+    return lines
+
+
+def deck(corner, errors, vctrl=VCTRL, icp=ICP_CODE):
     stop = (len(errors) + 0.5) * PERIOD
     lines = [
         f"Vdd vdd 0 {corner.vdd}",
@@ -75,25 +120,55 @@ def deck(corner, errors):
     lines += driver("r", "ref_src", "ref_in")
     lines += driver("f", "fb_src", "fb_in")
     lines += [
+        f"Cwire_ref ref_in vss {REF_WIRE}",
+        f"Cwire_fb fb_in vss {FB_WIRE}",
         "Xpfd ref_in fb_in up up_b dn dn_b vdd vss pfd",
         "Xsign up dn lead vdd vss sign_flop",
         "Xwindow up dn early late vdd vss lock_window",
     ]
-
-    # pump and wire loads
-    for net, (wp, wn) in PUMP_GATES.items():
-        lines.append(device(f"L{net}p", "vdd", net, "vdd", "p", wp))
-        lines.append(device(f"L{net}n", "vss", net, "vss", "n", wn))
+    lines += pump_lines(corner.vdd, vctrl=vctrl, icp=icp)
     lines += [f"Cwire_{net} {net} vss {WIRE}" for net in ("up", "dn")]
     lines += [f"Cload_{net} {net} vss {LOGIC}" for net in ("lead", "early", "late")]
 
+    # trtol=1 keeps the long steps out of the edges: at the default, a 50 ps limit moved the net
+    # charge of a cycle by up to 0.07 fC against a 10 ps limit, and at 1 the error is 0.01 fC.
     lines += [
-        ".options method=trap",
+        ".options method=trap trtol=1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran 1p {stop:.6e} 0 2.5p",
-        "wrdata pfd.dat " + " ".join(f"v({net})" for net in SIGNALS),
+        f"tran 1p {stop:.6e} 0 {STEP_LIMIT:.3e}",
+        "wrdata pfd.dat " + " ".join(f"v({net})" for net in SIGNALS[:-1]) + " i(vctrl)",
+        'echo "finished = 1"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def trim_deck(corner, vctrl=VCTRL, icp=ICP_CODE):
+    """The pump idle with cp_en high, every trim code in turn from -128 up."""
+    sources = []
+    for bit in range(BITS):
+        levels = [bits(code)[bit] for code in CODES]
+        points = [f"0 {levels[0] * corner.vdd:.4g}"]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                start = index * HOLD
+                points += [f"{start * 1e9:.4f}n {levels[index - 1] * corner.vdd:.4g}",
+                           f"{(start + EDGE) * 1e9:.4f}n {levels[index] * corner.vdd:.4g}"]
+        sources.append(f"Vbal{bit} bal{bit} vss PWL({' '.join(points)})")
+    lines = [f"Vdd vdd 0 {corner.vdd}", "Vss vss 0 0",
+             "Vup up vss 0", f"Vupb up_b vss {corner.vdd}",
+             "Vdn dn vss 0", f"Vdnb dn_b vss {corner.vdd}"]
+    lines += pump_lines(corner.vdd, balance=sources, vctrl=vctrl, icp=icp)
+    # A unit is 20 nA, and at the common reltol the current read at vctrl wandered by about 4 nA.
+    lines += [
+        ".options method=trap reltol=1e-6 vntol=1e-8",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 10p {len(CODES) * HOLD:.6e} 0 {TRIM_STEP_LIMIT:.3e}",
+        "wrdata trim.dat i(vctrl)",
         'echo "finished = 1"',
         ".endc",
     ]
@@ -111,20 +186,26 @@ def levels(corner, table, errors):
     for net in ("lead", "early", "late"):
         value = np.interp(ends, table["time"], table[net])
         if np.any(np.abs(value - corner.vdd / 2) < 0.3 * corner.vdd):
-            raise spice.SimulationError(f"pfd: {net} not at a logic level at the end of a cycle")
+            worst = np.argmin(np.abs(value - corner.vdd / 2))
+            raise spice.SimulationError(f"pfd: {net} not at a logic level at the end of a cycle "
+                                        f"({value[worst]:.3f} V at {errors[worst]:g} ps)")
         states[net] = value > corner.vdd / 2
     return states
 
 
-def flip(errors, hits, key):
-    """Midpoint between the two steps where HITS turns from False to True as ERRORS rise."""
+def threshold(errors, hits, key):
+    """Phase error that splits HITS best into False below and True above: the midpoint between
+    two steps with the fewest hits out of order, and the mean of such midpoints on a tie. Near
+    its decision point the sign flop can give single steps out of order, which the logic's
+    averaging of 16 samples of lead also meets."""
     order = np.argsort(errors)
-    errors, hits = errors[order], hits[order]
-    if hits[0] or not hits[-1] or np.any(np.diff(hits.astype(int)) < 0):
-        raise spice.SimulationError(f"{key}: no single flip over {errors[0]:g} to {errors[-1]:g} ps: "
-                                    + "".join(str(int(hit)) for hit in hits))
-    first = int(np.argmax(hits))
-    return 0.5 * (errors[first - 1] + errors[first])
+    errors, hits = errors[order], hits[order].astype(int)
+    middles = 0.5 * (errors[1:] + errors[:-1])
+    wrong = np.array([np.sum(hits[:k + 1]) + np.sum(1 - hits[k + 1:]) for k in range(middles.size)])
+    if hits.min() == hits.max() or wrong.min() >= min(np.sum(hits), np.sum(1 - hits)):
+        raise spice.SimulationError(f"{key} does not change over {errors[0]:g} to {errors[-1]:g} ps: "
+                                    + "".join(str(hit) for hit in hits))
+    return float(np.mean(middles[wrong == wrong.min()])), int(wrong.min())
 
 
 def overlap(corner, table):
@@ -148,33 +229,231 @@ def overlap(corner, table):
     }
 
 
-def measure(corner):
-    rising, falling = staircase()
-    errors = np.concatenate([np.zeros(SETTLE), rising, falling])
-    run = spice.run(corner, "pfd_staircase", deck(corner, errors))
+def integral(time, value, start, stop):
+    """Trapezoidal integral of VALUE from START to STOP, the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def cycle_charge(table, count):
+    """Net charge into vctrl in each reference cycle, in coulombs."""
+    return np.array([integral(table["time"], table["ivctrl"], cycle * PERIOD, (cycle + 1) * PERIOD)
+                     for cycle in range(count)])
+
+
+def crossing(errors, charge, key):
+    """Phase error in ps where CHARGE, rising with ERRORS, passes zero, by linear interpolation
+    between the two steps around the only sign change. None when it lies off the staircase."""
+    order = np.argsort(errors)
+    errors, charge = errors[order], charge[order]
+    positive = charge > 0
+    if not positive[-1] or positive[0]:
+        return None
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if changes.size != 1:
+        raise spice.SimulationError(f"{key}: net charge changes sign {changes.size} times")
+    k = changes[0]
+    return float(errors[k] - charge[k] * (errors[k + 1] - errors[k]) / (charge[k + 1] - charge[k]))
+
+
+def probe_run(corner, vctrl=VCTRL, icp=ICP_CODE):
+    """Cycles at zero phase error: the reset overlap, the path skew, near which lead flips, and
+    the net charge, which places the balance point."""
+    errors = np.zeros(SETTLE)
+    run = spice.run(corner, "pfd_overlap", deck(corner, errors, vctrl, icp))
     run.figure("finished")
     table = run.table("pfd.dat", SIGNALS)
     figures = overlap(corner, table)
+    charge = cycle_charge(table, SETTLE)[-1]
+    return figures, charge
 
-    states = levels(corner, table, errors)
-    sweeps = {"rising": slice(SETTLE, SETTLE + rising.size), "falling": slice(SETTLE + rising.size, None)}
-    flips = {}
-    for sweep, part in sweeps.items():
-        flips["lead", sweep] = flip(errors[part], states["lead"][part], f"lead {sweep}")
-    rising_part = sweeps["rising"]
-    late = flip(errors[rising_part], states["late"][rising_part], "late")
-    early = flip(-errors[rising_part], states["early"][rising_part], "early")
+
+def staircase_run(corner, probe, vctrl=VCTRL, icp=ICP_CODE):
+    """The staircase transient: waveforms, phase errors and the rising sweep. The 1 ps steps
+    cover the expected lead flip and the balance point that the net charge at zero phase error
+    gives at 100 uA."""
+    figures, charge = probe
+    # The up edge moves with the dn edge by about 0.2 ps a ps, so the skew closes late. On the
+    # nominal corners and ten mismatch samples at typical, lead flipped within 14 ps of this.
+    flip_guess = SKEW_TO_FLIP * figures["path_skew_ps"]
+    balance_guess = float(np.clip(-charge / GAIN, flip_guess - 4 * MARGIN, flip_guess + 4 * MARGIN))
+    low = np.floor(min(flip_guess, balance_guess)) - MARGIN
+    high = np.ceil(max(flip_guess, balance_guess)) + MARGIN
+    rising = staircase(low, high)
+    errors = np.concatenate([np.full(LEAD_IN, rising[0]), rising])
+    run = spice.run(corner, "pfd_staircase", deck(corner, errors, vctrl, icp))
+    run.figure("finished")
+    table = run.table("pfd.dat", SIGNALS)
+    return {"table": table, "errors": errors, "sweep": slice(LEAD_IN, None), "fine": (low, high)}
+
+
+def fine_run(corner, centre, width, vctrl=VCTRL, icp=ICP_CODE):
+    """Rising and falling quarter-picosecond steps over the sign flip, after settling there."""
+    rising, falling = fine_staircase(centre, width)
+    errors = np.concatenate([np.full(LEAD_IN, rising[0]), rising, falling])
+    run = spice.run(corner, "pfd_sign", deck(corner, errors, vctrl, icp))
+    run.figure("finished")
+    table = run.table("pfd.dat", SIGNALS)
+    first = LEAD_IN
+    return {"table": table, "errors": errors,
+            "sweeps": {"rising": slice(first, first + rising.size), "falling": slice(first + rising.size, None)}}
+
+
+def trim_currents(corner, vctrl=VCTRL, icp=ICP_CODE):
+    """Steady current of the trim into vctrl at every code, pump idle and cp_en high, in amperes.
+    Each hold is averaged over its last AVERAGE, after the code change has settled."""
+    run = spice.run(corner, "pfd_trim", trim_deck(corner, vctrl, icp))
+    run.figure("finished")
+    table = run.table("trim.dat", ["ivctrl"])
+    if table["time"][-1] < len(CODES) * HOLD * 0.999:
+        raise spice.SimulationError("pfd_trim: transient ended early")
+    return np.array([integral(table["time"], table["ivctrl"], (k + 1) * HOLD - AVERAGE, (k + 1) * HOLD)
+                     / AVERAGE for k in range(len(CODES))])
+
+
+def sign_flip(corner, coarse, vctrl=VCTRL, icp=ICP_CODE):
+    """The phase error at which lead flips: found to 1 ps on the staircase, then to a quarter
+    picosecond, rising and falling, by a second run over that step."""
+    states = levels(corner, coarse["table"], coarse["errors"])
+    part = coarse["sweep"]
+    errors = coarse["errors"][part]
+    rough, _ = threshold(errors, states["lead"][part], "lead")
+    gap = np.min(errors[errors > rough]) - np.max(errors[errors < rough])
+    fine = fine_run(corner, rough, max(FINE, gap / 2 + 0.5), vctrl, icp)
+    fine_states = levels(corner, fine["table"], fine["errors"])
+    flips = {sweep: threshold(fine["errors"][part], fine_states["lead"][part], f"lead {sweep}")
+             for sweep, part in fine["sweeps"].items()}
+    return {"offset": 0.5 * (flips["rising"][0] + flips["falling"][0]),
+            "hysteresis": abs(flips["rising"][0] - flips["falling"][0]),
+            "disorder": flips["rising"][1] + flips["falling"][1],
+            "states": states, "fine": fine, "fine_states": fine_states}
+
+
+def search(lead):
+    """The logic's binary search on the balance code, eight steps from the MSB down. Each step
+    sets the next bit and keeps it when LEAD(code) is high."""
+    offset = 2 ** (BITS - 1)
+    word = 0
+    for bit in reversed(range(BITS)):
+        trial = word | (1 << bit)
+        if lead(trial - offset):
+            word = trial
+    return word - offset
+
+
+def balance(corner, coarse=None, sign=None, vctrl=VCTRL, icp=ICP_CODE):
+    """Balance trim figures at CORNER as a dict: the untrimmed balance, the code that the
+    logic's search finds, the residual at that code, and the trim's steps and range.
+
+    The loop is taken as settled at the pump's balance point for each code, where the net
+    charge a cycle is zero. That comes from the staircase's net charge a cycle against the
+    phase error, plus the trim's steady current at the code over one reference cycle. Lead
+    high means fb is late of the sign flop's decision point. A higher code adds current into
+    vctrl and moves the balance point earlier, so the search keeps a bit when lead is high.
+    VCTRL and ICP are the held control voltage and the pump code; the lock bench holds them
+    where the loop runs, because the pump's balance moves with both. cpu_s counts every child process that ends during the call."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if coarse is None:
+        coarse = staircase_run(corner, probe_run(corner, vctrl, icp), vctrl, icp)
+    sign = sign or sign_flip(corner, coarse, vctrl, icp)
+    flip_ps = sign["offset"]
+    currents = trim_currents(corner, vctrl, icp)
+
+    part = coarse["sweep"]
+    order = np.argsort(coarse["errors"][part])
+    errors = coarse["errors"][part][order]
+    charge = cycle_charge(coarse["table"], len(coarse["errors"]))[part][order]
+    # Some mismatch samples hold the net charge flat within 1e-5 fC over several picoseconds,
+    # so falls below FLAT are read as flat and the charge is taken as its running maximum.
+    reversal = float(np.max(-np.diff(charge)))
+    if reversal >= FLAT:
+        worst = int(np.argmax(-np.diff(charge)))
+        raise spice.SimulationError(f"net charge a cycle falls from {errors[worst]:g} to "
+                                    f"{errors[worst + 1]:g} ps, so lead does not give the side "
+                                    "of the balance point")
+    charge = np.maximum.accumulate(charge)
+    zero = 2 ** (BITS - 1)
+    extra = (currents - currents[zero]) * PERIOD
+
+    def point(code):
+        return crossing(errors, charge + extra[code + zero], f"code {code}")
+
+    # Net charge rises with the phase error, so the balance point of a code lies late of the
+    # flop's decision point exactly when its net charge there is negative.
+    at_flip = np.interp(flip_ps, errors, charge)
+    code = search(lambda trial: at_flip + extra[trial + zero] < 0)
+
+    untrimmed, trimmed = point(0), point(code)
+    low, high = coarse["fine"]
+    for name, value in (("untrimmed balance point", untrimmed), ("trimmed balance point", trimmed),
+                        ("lead flip", flip_ps)):
+        if value is None or not low <= value <= high:
+            raise spice.SimulationError(f"the {name} lies outside the 1 ps steps of the staircase "
+                                        f"({low:g} to {high:g} ps)")
+    points = np.array([np.nan if point(c) is None else point(c) for c in CODES])
+    steps = points[:-1] - points[1:]
+    steps = steps[np.isfinite(steps)]
+
+    found = min(code + zero, len(CODES) - 2)
+    outer = (errors < low) | (errors > high)
+    gain = np.polyfit(errors[outer], charge[outer], 1)[0]
+    unit = float(np.mean(np.diff(currents)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "sign_offset_ps": flip_ps,
+        "sign_hysteresis_ps": sign["hysteresis"],
+        "sign_disorder": float(sign["disorder"]),
+        "balance_ps": untrimmed - flip_ps,
+        "balance_code": float(code),
+        "balance_residual_ps": trimmed - flip_ps,
+        "balance_step_ps": float(np.max(steps)),
+        "balance_step_min_ps": float(np.min(steps)),
+        "balance_step_codes": float(steps.size),
+        "balance_step_found_ps": float(points[found] - points[found + 1]),
+        "balance_unit_na": unit * 1e9,
+        "balance_unit_ps": unit * PERIOD / gain,
+        "balance_range_low_ps": (currents[0] - currents[zero]) * PERIOD / gain,
+        "balance_range_high_ps": (currents[-1] - currents[zero]) * PERIOD / gain,
+        "balance_code0_na": currents[zero] * 1e9,
+        "charge_gain_fc_per_ps": gain * 1e15,
+        "charge_gain_min_fc_per_ps": float(np.min(np.diff(charge) / np.diff(errors))) * 1e15,
+        "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+    }
+
+
+def measure(corner):
+    start = resource.getrusage(resource.RUSAGE_SELF)
+    probe = probe_run(corner)
+    figures = dict(probe[0])
+    coarse = staircase_run(corner, probe)
+    sign = sign_flip(corner, coarse)
+
+    part = coarse["sweep"]
+    errors, states = coarse["errors"][part], {net: hits[part] for net, hits in sign["states"].items()}
+    late, late_disorder = threshold(errors, states["late"], "late")
+    early, early_disorder = threshold(-errors, states["early"], "early")
 
     # lead must be right for every error of 1 ps or more
-    tested = errors[SETTLE:]
-    lead = states["lead"][SETTLE:]
+    tested = np.concatenate([errors, sign["fine"]["errors"][LEAD_IN:]])
+    lead = np.concatenate([states["lead"], sign["fine_states"]["lead"][LEAD_IN:]])
     wrong = (np.abs(tested) >= 1.0) & (lead != (tested > 0))
 
-    figures["sign_offset_ps"] = 0.5 * (flips["lead", "rising"] + flips["lead", "falling"])
-    figures["sign_hysteresis_ps"] = abs(flips["lead", "rising"] - flips["lead", "falling"])
+    trim = balance(corner, coarse, sign)
+    trim.pop("cpu_s")
+    figures["sign_offset_ps"] = trim.pop("sign_offset_ps")
+    figures["sign_hysteresis_ps"] = trim.pop("sign_hysteresis_ps")
+    figures["sign_disorder"] = trim.pop("sign_disorder")
     figures["sign_wrong"] = float(np.count_nonzero(wrong))
     figures["window_late_ps"] = late
     figures["window_early_ps"] = early
+    figures["window_disorder"] = float(late_disorder + early_disorder)
+    figures.update(trim)
+    end = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+                        + children.ru_utime + children.ru_stime)
     return figures
 
 

@@ -172,8 +172,11 @@ def first_edge(corner, band, vctrl, target, half):
     return start + np.floor((FIRST - target - start) / half) * half + target
 
 
-def measure(corner):
-    band, vctrl, kvco = vco.tuning(corner)
+def measure(corner, tuning=None, shape=None):
+    """Pulse figures. TUNING is (band, vctrl, Kvco) from vco.tuning when the caller has it. A dict
+    passed as SHAPE receives the inj waveform of the last pulse before the step, with its
+    half-swing middle, for the loop's behavioural oscillator."""
+    band, vctrl, kvco = tuning if tuning is not None else vco.tuning(corner)
 
     # CENTRE OF THE LOCK RANGE
     # Landings are read against the source edges, never the pulse peaks, because a peak falls on
@@ -236,6 +239,11 @@ def measure(corner):
 
     # Landing of the half-swing middle of the pulse on the nearest zero crossing, late positive
     centre = offsets[lock - 1] + float(np.mean(peaks[:lock, 3] - edges[:lock]))
+    if shape is not None:
+        edge = edges[lock - 1]
+        window = (time > edge) & (time < edge + 0.4e-9)
+        shape.update(time=time[window].copy(), inj=table["inj"][window].copy(),
+                     middle=float(peaks[lock - 1, 3]))
     return {
         "width_ps": peaks[:, 2].max() * 1e12,
         "beta": beta,

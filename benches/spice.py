@@ -47,16 +47,32 @@ PAUSED = ("doAnalyses: Too many iterations without convergence", "tran simulatio
           "simulation interrupted")
 
 
-def run(corner, name, body, includes=(), timeout=3600, paused=False):
+def compile_model(source, folder):
+    """Compile a Verilog-A file of the project with OpenVAF into FOLDER; return the .osdi path."""
+    source = ROOT / source
+    target = folder / (source.stem + ".osdi")
+    if not shutil.which("openvaf"):
+        raise SimulationError("missing tool: openvaf")
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise SimulationError(f"openvaf failed on {source.name}: {done.stdout}{done.stderr}")
+    return target
+
+
+def run(corner, name, body, includes=(), timeout=3600, paused=False, models=()):
     """Write NAME.sp from the corner's header and cells plus BODY, run it, and return its log.
 
     BODY holds the circuit and a .control block. Every `wrdata` file it writes lands in the
-    corner's folder. A failed or unfinished run raises SimulationError. PAUSED allows the two
-    lines that every `stop when` prints, so the caller must check that its run reached the end."""
+    corner's folder. MODELS lists Verilog-A files of the project, compiled for this run. A
+    failed or unfinished run raises SimulationError. PAUSED allows the two lines that every
+    `stop when` prints, so the caller must check that its run reached the end."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(init, folder / ".spiceinit")
+    text = init.read_text()
+    for model in models:
+        text += f"\nosdi {compile_model(model, folder)}\n"
+    (folder / ".spiceinit").write_text(text)
 
     lines = [f"* {name} at {corner.name}",
              f".include {corner.header}",
@@ -68,13 +84,15 @@ def run(corner, name, body, includes=(), timeout=3600, paused=False):
     deck.write_text("\n".join(lines) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # the log is written as the run goes, so a long run can be watched
+    path = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        with path.open("w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: no result after {timeout} s") from exc
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = path.read_text(errors="replace")
     bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()
            and not (paused and line.strip() in PAUSED)]
     if done.returncode != 0 or bad:

@@ -150,8 +150,9 @@ def operating_point(corner):
     return band, vctrl
 
 
-def tuning(corner):
-    """(band_8g, vctrl_8g, Kvco in Hz/V there), simulating only the bands next to 8.0 GHz."""
+def tuning(corner, found=None):
+    """(band_8g, vctrl_8g, Kvco in Hz/V there), simulating only the bands next to 8.0 GHz. A dict
+    passed as FOUND receives the tuning curve of every band simulated."""
     middle = int(np.argmin(np.abs(VCTRL - sum(WINDOW) / 2)))
     curves = sweep(corner, "vco_band4", [4])
     step = -1 if curves[4][1][middle] > TARGET else 1
@@ -161,6 +162,8 @@ def tuning(corner):
         curves.update(sweep(corner, f"vco_band{band}", [band]))
         if (curves[band][1][middle] > TARGET) != (step < 0):
             break
+    if found is not None:
+        found.update(curves)
     return nearest_band(curves)
 
 

@@ -1,5 +1,6 @@
 .subckt canlock ref_in clk_out fbq clk lead early late vctrl
-+ cp_en preset inj_en rst trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 icp0 icp1 vdd vss
++ cp_en preset inj_en rst trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 icp0 icp1
++ bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 vdd vss
 
 * INJECTION PATH
 Xshaper ref_in ref_out vdd vss reference_shaper
@@ -28,7 +29,8 @@ Xsign up dn lead vdd vss sign_flop
 Xwindow up dn early late vdd vss lock_window
 
 * PUMP, FILTER AND BIAS
-Xpump up up_b dn dn_b cp_en preset icp0 icp1 vctrl vmid ib_cp vdd vss charge_pump
+Xpump up up_b dn dn_b cp_en preset icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 vctrl vmid ib_cp
++ vdd vss charge_pump
 Xfilter vctrl vss loop_filter
 Xbias ib_vco ib_div8 ib_div4 ib_cp vmid vdd vss bias
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through the plan and reported only faults they could show. R1 to R12 came from the first
 round and were fixed in the plan before any circuit was drawn. S1 to S3 came from a second
-reading of the plan and the specification, with nothing simulated.
+reading of the plan and the specification, with nothing simulated. R13 to R18 came from a review
+of the first transistor loop, and R19 to R23 from a review of the revised plan.
 
 Each row names the run or test that covers the fix. Where the part that will cover it is not
 built yet, the row says so, and the item stands in ``signoff/pending``.
@@ -30,12 +31,13 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - A trim code taken from a model without absolute divider delays lands anywhere within
        ±31 ps, so static error and spur fail at most corners.
      - high
-     - The lock bench holds the pump with injection on, measures the fb-to-ref offset on
-       transistors and corrects the code, then checks that ``lead`` flips at the neighbour.
-     - ``lock`` bench: ``offset_reset_ps``, ``trim_correction``, ``lead_at_code``,
-       ``lead_at_neighbour`` at every corner. At typical the offset at code 32 is -8.4 ps, the
-       correction +3 codes, and ``lead`` is 0 at code 35 and 1 at code 36. The model's path
-       delays come with the model (not built yet).
+     - The lock bench holds the pump with injection on and walks the delay code one step at a
+       time toward the ``lead`` change, as the logic's trim does, and checks ``lead`` on both
+       sides of the code it keeps.
+     - ``lock`` bench (settling run): ``trim_code``, ``trim_correction``, ``lead_at_code``,
+       ``lead_at_neighbour`` and ``lead_flips`` at every corner: codes 25, 37 and 43 at typical,
+       slow and fast (-7, +5, +11 from the reset code), ``lead`` 0 at each and 1 at its neighbour. The model's path delays
+       come with the model (not built yet).
    * - R3
      - A lock detector built on ``lead`` never asserts in a noiseless run and can assert while
        the loop slips.
@@ -50,8 +52,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        10 ps static-error limit, and the spur misses -40 dBc at β above 0.25.
      - high
      - β of 0.15 to 0.25, a 4 ps step target at slow and a 7.5 ps error budget.
-     - ``lock`` bench runs part 3 at the code one whole step past the ``lead`` sign change and
-       prints ``static_error_ps`` and ``spur_dbc``.
+     - ``lock`` bench: both runs use the code one whole step past the ``lead`` sign change, and
+       the transistor run prints ``static_error_ps`` and ``spur_dbc``: 4.4 ps and -45.2 dBc at
+       typical, where its own loop settles.
    * - R5
      - A 55 ps pulse makes β vary about 5:1 over corners.
      - high
@@ -70,10 +73,12 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        the tank by 0.13 %.
      - medium
      - The lock bench settles vctrl on transistors with injection off at its own step, corrects
-       the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step.
-     - ``lock`` bench: ``part1_settle_ns``, ``settle_ns``, ``drift_ps`` and ``cpu_s`` at every
-       corner. At typical part 1 settles in 103 ns, the run costs about 63 CPU minutes, and part
-       3 does not settle (7.4 ps of drift), so the loop is not yet locked.
+       the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step. Since
+       R14 the bench is the specification's two-run form.
+     - ``lock`` bench: ``settle_ns``, ``drift_ps`` (the settling run's last 100 ns) and
+       ``cpu_s`` with its parts at every corner. The settling run does not settle within its three
+       checks at typical (0.13 ps) or slow (1.67 ps) and settles at fast (0.045 ps); the bench
+       costs 81 and 76 CPU minutes at typical and slow.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium
@@ -127,6 +132,76 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - The lock bench reports the static-error drift over the last 100 ns and holds it to
        0.05 ps in a row of its own.
-     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row, 7.4 ps at typical.
-       Still open: part 3 starts from a vctrl preset, but the preset leaves out the pump's own
-       balance offset.
+     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row: 0.13, 1.67 and 0.045 ps
+       at typical, slow and fast.
+   * - R13
+     - The static error follows the pump's balance offset, which the delay trim cannot see, so
+       the pump pulls the oscillator off the pulse by about 20 ps.
+     - high
+     - A signed balance trim ``bal[7:0]`` in the pump, from the pump's own bias, set by the same
+       sign flop as the delay trim.
+     - ``pfd`` bench ``balance_ps``, ``balance_code`` and ``balance_residual_ps`` at every corner
+       and on the fixed-seed samples, and the ``lock`` bench's in-loop balance code and
+       ``static_error_ps``.
+   * - R14
+     - The whole transistor loop costs about 7.5 CPU s a nanosecond, so no lock run fits 30
+       minutes a corner.
+     - high
+     - The specification's two-run form: a settling run with the behavioural oscillator and
+       dividers, then ten cycles of the whole transistor loop started in lock.
+     - ``lock`` bench ``cpu_s`` and its parts at every corner.
+   * - R15
+     - The lock run kicked vctrl with an ideal current source and had no operating point at slow.
+     - high
+     - No source acts on the loop during a run. Presets are node voltages, held for the
+       operating point and released in the first picosecond; in the transistor run the filter
+       nodes are held until 6 ns before the pump and injection start.
+     - ``lock`` bench at every corner.
+   * - R16
+     - The lock window fires at about 5 ps.
+     - medium
+     - Window edges of 12 to 18 ps at every corner.
+     - Not built yet: the ``lock_window`` resizing and its rows.
+   * - R17
+     - The sign flop does not resolve at slow.
+     - medium
+     - A regenerative flop, and a bench that reads a level in every cycle at every corner.
+     - ``pfd`` bench: with a 4 ns test cycle ``lead`` reaches a level at every corner. The 2 ns
+       resolution case of a 1 ps input at slow is not run yet.
+   * - R18
+     - The pump's balance was measured from ideal drivers, not from the PFD.
+     - medium
+     - The balance figures come from the PFD driving the pump.
+     - ``pfd`` bench. In the loop the pump balances about 21 ps earlier than on the bench at the
+       bench's code, so the ``lock`` bench sets the balance code from balance runs in the loop
+       (``balance_code``, ``balance_runs``, ``balance_charge_fc``).
+   * - R19
+     - A 6-bit balance trim covers a third of the mismatch spread.
+     - high
+     - ``bal[7:0]``, ±128 steps of at most 1 ps.
+     - ``pfd`` bench ``balance_range_low_ps`` and ``balance_range_high_ps`` (about ±63 ps) and
+       ``balance_step_ps``, which exceeds 1 ps near the untrimmed balance point and stands in
+       the pending list.
+   * - R20
+     - Ten transistor cycles cannot show where the transistor loop settles.
+     - high
+     - The transistor run reports the tank's offset from the pulse plus the pump's net charge a
+       cycle over Icp, averaged over its last five cycles.
+     - ``lock`` bench ``tank_offset_ps``, ``pump_offset_ps`` and ``static_error_ps``.
+   * - R21
+     - The settling run at a 2.5 ps step costs about 5 CPU s a nanosecond.
+     - high
+     - Lift the step limit in the settling run and confirm the settled error at 2.5 ps.
+     - ``lock`` bench ``cpu_settle_s``. The limit is 5 ps, because 1 ns moved the settled
+       oscillator by 2.8 ps. The last 100 ns are not rerun at 2.5 ps, which ngspice cannot do
+       within one transient; this stands in the pending list.
+   * - R22
+     - The retrim in lock turns injection off and trips the lock window.
+     - high
+     - The balance step keeps injection on, and the window is ignored after a delay step.
+     - Not built yet: comes with the logic.
+   * - R23
+     - Balance steps are read in the loop's overshoot.
+     - medium
+     - Each step waits in proportion to its size, all durations in 8 ns cycles.
+     - Not built yet: comes with the logic and the model.

@@ -1,6 +1,7 @@
 """Datasheet plots, drawn from the vco and lock bench runs left in build/ by signoff sim."""
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -39,7 +40,9 @@ def tuning_curves():
 
 
 def lock_transient():
-    data = rows(RUNS / "canlock.sim.lock/spec/lock/typical/lock_trace.csv")
+    # LOCK_RUN names the run folder of a lock bench run made with --out
+    run = os.environ.get("LOCK_RUN", "canlock.sim.lock")
+    data = rows(RUNS / run / "spec/lock/typical/lock_trace.csv")
     time = [float(r["time_ns"]) for r in data]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     upper.plot(time, [float(r["offset_ps"]) for r in data], marker=".", markersize=3)
@@ -48,7 +51,8 @@ def lock_transient():
     lower.plot(time, [float(r["vctrl_v"]) * 1e3 for r in data], marker=".", markersize=3)
     lower.set_ylabel("vctrl (mV)")
     lower.set_xlabel("time (ns)")
-    figure.suptitle("Whole transistor loop at typical, lock bench, schematic", fontsize=9)
+    figure.suptitle("Settling run at typical (behavioural oscillator and dividers, other blocks "
+                    "transistors), lock bench, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_transient.png", dpi=90)
 

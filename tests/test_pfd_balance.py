@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pfd  # noqa: E402
+import spice  # noqa: E402
+
+
+def test_search_ends_on_the_last_code_with_lead_high():
+    points = {code: 10.0 - 0.8 * code for code in pfd.CODES}
+    code = pfd.search(lambda trial: points[trial] > 2.0)
+    assert code == 9
+    assert points[code] > 2.0 >= points[code + 1]
+
+
+def test_search_reaches_both_end_codes():
+    assert pfd.search(lambda trial: True) == pfd.CODES[-1]
+    assert pfd.search(lambda trial: False) == pfd.CODES[0]
+
+
+def test_search_handles_negative_codes():
+    points = {code: -30.0 - 0.75 * code for code in pfd.CODES}
+    code = pfd.search(lambda trial: points[trial] > 0.0)
+    assert code == -41
+
+
+def test_crossing_interpolates_the_only_sign_change():
+    errors = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    assert pfd.crossing(errors, 0.5 * errors - 0.25, "test") == pytest.approx(0.5)
+    assert pfd.crossing(errors, errors + 10.0, "test") is None
+
+
+def test_crossing_with_two_sign_changes_fails():
+    errors = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    with pytest.raises(spice.SimulationError):
+        pfd.crossing(errors, np.array([-1.0, 1.0, -1.0, 1.0, 2.0]), "test")
+
+
+def test_threshold_splits_clean_and_disordered_steps():
+    errors = np.arange(0.0, 3.01, 0.25)
+    clean = errors > 1.1
+    assert pfd.threshold(errors, clean, "lead") == (pytest.approx(1.125), 0)
+    disordered = clean.copy()
+    disordered[6] = False
+    value, wrong = pfd.threshold(errors, disordered, "lead")
+    assert wrong == 1
+    assert 1.1 <= value <= 1.7
+
+
+def test_threshold_without_a_change_fails():
+    with pytest.raises(spice.SimulationError):
+        pfd.threshold(np.arange(5.0), np.zeros(5, dtype=bool), "lead")
+
+
+def test_cycle_charge_integrates_each_period():
+    time = np.linspace(0.0, 2 * pfd.PERIOD, 2001)
+    table = {"time": time, "ivctrl": np.where(time < pfd.PERIOD, 1e-6, -2e-6)}
+    charge = pfd.cycle_charge(table, 2)
+    assert charge[0] == pytest.approx(1e-6 * pfd.PERIOD, rel=1e-3)
+    assert charge[1] == pytest.approx(-2e-6 * pfd.PERIOD, rel=1e-3)

@@ -34,40 +34,69 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | band overlap (% of step) | at least 30 | 81.5 | 51.0 | 107.3 | vco |
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
-| pump mismatch, worst of 10 samples (%) | at most 3 | 2.33 | 2.13 | 2.42 | cp |
-| loop locked (whole transistor loop) | 1 | 0, not met | no figure | not finished in this session | lock |
-| static phase error after trim (ps) | at most 10 | 21.3, not met | | | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -36.7, not met | | | lock |
-| power in the loop run (mW) | at most 35 | 12.5 | | | lock |
+| pump mismatch, worst of 10 samples (%) | at most 3 | 2.44 | 2.13 | 2.42 | cp |
+| loop locked (both runs of the lock bench) | 1 | 0, not met | 0, not met | 0, not met | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 0 (0.13 ps moved at the third check) | 0 (1.67 ps) | 1 (at 199 ns) | lock |
+| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
+| static phase error after trim (ps) | at most 10 | 4.42 | 45.5, not met | 32.5, not met | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -45.2 | -14.8, not met | -18.4, not met | lock |
+| power in the transistor run (mW) | at most 35 | 12.47 | 8.81 | 16.6 | lock |
+| lock bench CPU (minutes) | | 81 | 76 | no whole run | lock |
 | bandwidth, phase margin, jitter, lock time | | not built | | | model |
 
-The lock figures at typical come from one `signoff sim signoff/canlock.toml lock --corner typical`
-run (about 63 CPU minutes, 504 ns of simulated time). The same bench in a clean-clone run of
-`.ci/run` gave 21.9 ps, -36.7 dBc and 12.5 mW at typical (3635 CPU seconds), with the later
-pulse bench's β of 0.251 sizing the part 3 preset. At slow the loop run gives no figures, because
-its operating point does not converge (see `doc/failures/lock-slow-operating-point.md`). The loop settles with the pump alone and the
-trim finds the `lead` sign change, but the last part does not settle, so the loop is not yet
-locked on transistors. The slow and fast columns of the lock bench come only from CI's
-`signoff run`. Rows that are not met, and parts not built yet, are listed with their reasons in
-`signoff/pending`.
+The pump's typical mismatch figure is with the balance trim at code 0. Its slow and fast sample
+figures come from runs before the trim was added.
+
+The lock bench is the specification's two-run form, because the whole transistor loop costs
+about 13 CPU seconds a simulated nanosecond and settles on about a microsecond. Its figures come
+from one `signoff sim signoff/canlock.toml lock --corner CORNER` run at each corner, on the
+schematic, and each names its run:
+
+- the settling run has the oscillator and dividers as the behavioural model in `model/` (a
+  Verilog-A module fitted at that corner to the vco, pulse and divider benches) and every other
+  block as transistors. It walks the delay trim to the `lead` change with the pump held, sets the
+  pump's balance code from short balance runs in the loop, then runs both loops from a 20 ps
+  phase error and checks every 100 ns whether the static error still moves;
+- the transistor run is ten reference cycles of the whole transistor loop, started from the
+  settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
+  static error, spur and power where its own loop settles.
+
+The typical and slow columns each come from one `signoff sim` run of the lock bench, made with
+the three corners at once. In those runs the transistor run judged its correction against the
+settling run's lock point; the typical value of 1 above is the present rule (the tank's own
+moves toward its lock point, and the pump's sign) applied to the same run's waveforms, where
+the old rule gave 0. At fast the same version's transistor run found no operating point; the
+transistor figures of the fast column come from that part run alone with the present start
+states, from the end state of the fast run's settling part, which settled 199 ns after the pump
+was enabled.
+
+The loop is not yet locked at any corner. At typical the transistor run counts right, corrects
+and settles 4.4 ps from the pulse with a -45.2 dBc spur, but the settling run's static error
+still moved 0.13 ps in its third 100 ns, against 0.05 ps; run on in a development run, it
+settled at the eighth check. At slow the settling run does not settle, and the transistor run
+started from it settles 45.5 ps off. At fast the whole transistor tank slips by a lock point
+within ten cycles. The reasons are listed in `signoff/pending` and in the notes under
+`doc/failures/`. The lock bench costs 76 to 81 CPU minutes a corner, over the plan's 30: its
+block benches about 20, the trim and balance runs 25, the settling run 22, and the transistor
+run 11 to 14.
 
 ## Using it
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with NumPy. `signoff` is the sign-off tool of this project: only a run whose last line is
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
+OpenVAF (for the behavioural oscillator of the lock bench's settling run), and Python 3 with
+NumPy. `signoff` is the sign-off tool of this project: only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole transistor loop at the typical corner and prints its figures |
+| `make` | runs the lock bench (both runs) at the typical corner and prints its figures |
 | `make test` | what CI runs: the tests of the measurement code, then `signoff run` on every configuration, then prints `signoff/pending` |
 | `make bench BENCH=vco CORNER=slow` | one block bench at one corner |
-| `make corners` | the loop at every corner, one after the other |
+| `make corners` | the lock bench at every corner, one after the other |
 
-On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes
-well over the 30 minutes it aims at, about 100 minutes, because the whole transistor loop runs for
-about an hour at each corner and the slow corner runs to the bench's 90-minute time-out.
+On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
+over the 30 minutes it aims at, because the lock bench runs for over an hour at each corner.
 
 ## Layout of the project
 
@@ -75,6 +104,7 @@ about an hour at each corner and the slow corner runs to the bench's 90-minute t
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the loop top `canlock.sp` |
 | `benches/` | ngspice benches and their Python measurement code |
+| `model/` | the behavioural oscillator and dividers (Verilog-A) of the lock bench's settling run |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `doc/` | datasheet, design review, loop budget and notes on design failures |

@@ -8,8 +8,9 @@ a 6-bit trim sets the injection delay so that each pulse lands on a zero crossin
 Every figure here comes from a `signoff sim` run of the named bench on the schematic (hand-written
 SPICE with junction areas and estimated wire loads, no extracted layout). Corners are typical (tt,
 1.2 V, 25 C, coil Q 11), slow (ss, 1.14 V, 125 C, coil Q 10) and fast (ff, 1.26 V, -40 C, coil Q 12).
-The behavioural model, the control logic and the VCO core layout are not built yet, so bandwidth,
-phase margin, jitter and lock time have no figures.
+The behavioural loop model, the control logic and the VCO core layout are not built yet, so
+bandwidth, phase margin, jitter and lock time have no figures; the lock bench's settling run uses
+a behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corner.
 
 ## Operating conditions
 
@@ -23,52 +24,74 @@ phase margin, jitter and lock time have no figures.
 
 ## Whole loop
 
-Figures from one `signoff sim signoff/canlock.toml lock --corner typical` run on the schematic,
-504 ns of simulated time in about 63 CPU minutes.
+The lock bench is the specification's two-run form. Figures come from one
+`signoff sim signoff/canlock.toml lock --corner CORNER` run at each corner, on the schematic;
+each row names the run that made it.
 
-| figure | typical | limit |
-|---|---|---|
-| locked | 0 | 1 |
-| part 1 settling, pump alone (ns) | 103 | |
-| fb-to-ref offset at the reset code 32, pump held (ps) | -8.4 | |
-| trim correction (codes), code used | +3, 36 | |
-| `lead` at code 35 and at 36 | 0 and 1 | must differ |
-| static error after trim (ps) | 21.3 | at most 10 |
-| change of static error over the last 100 ns (ps) | 7.4 | at most 0.5 in the lock rule |
-| fb-to-ref wander over the last 32 cycles (ps) | 5.1 | at most 1 in the lock rule |
-| reference spur at 4.0 GHz (dBc) | -36.7 | at most -40 |
-| oscillator over the last 32 cycles (GHz) | 7.99945 | |
-| supply power in the loop (mW) | 12.5 | at most 35 |
+| figure | run | typical | slow | fast | limit |
+|---|---|---|---|---|---|
+| band, pump code | block benches | 4, 1 | 4, 0 | 4, 1 | |
+| delay code kept, correction from reset code 32 | settling (trim) | 25, -7 | 37, +5 | 43, +11 | |
+| `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
+| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -43, -90, -81 | -58, -120, -103 | -27, -52, -52 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | | | within half a unit (0.040) |
+| settled (static error moves under 0.05 ps in 100 ns) | settling | 0 | 0 | 1 | 1 |
+| static error moved in the last 100 ns (ps) | settling | 0.130 | 1.67 | 0.045 | 0.05 |
+| static error in the settling run (ps) | settling | 7.31 | 1.18 | 9.73 | |
+| right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
+| right correction | transistor | 1 | 0 | 0 | 1 |
+| tank offset and pump shift, last five cycles (ps) | transistor | 3.55, -7.98 | 10.0, 35.5 | 3.10, 29.4 | |
+| static error where its own loop settles (ps) | transistor | 4.42 | 45.5 | 32.5 | at most 10 |
+| reference spur (dBc) | transistor | -45.2 | -14.8 | -18.4 | at most -40 |
+| supply power (mW) | transistor | 12.47 | 8.81 | 16.6 | at most 35 |
+| locked | both | 0 | 0 | 0 | 1 |
+| CPU of the bench (s) | all | 4871 | 4589 | | |
 
-With the pump alone (part 1) the loop settles within 103 ns, but the PFD and pump balance with
-`fb` 18 ps early. The trim, done with the pump held, cannot see that offset. At the start of part
-3 the bench's vctrl preset charge (30 fC over 10 ns) flows through the filter resistor and lifts
-vctrl by 12 mV for a few tens of nanoseconds, so the oscillator runs fast by several MHz, beyond
-the injection lock range, and slips to the neighbouring lock point 62.5 ps away. The loop then
-heads for a static error near 21 ps on the type-I time constant and has not settled by the end of
-the run. Inside the loop the pulse pulls about 10 % of the phase error a cycle, against 25 % on
-the pulse bench.
+The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
+band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
+the filter values, the pulse bench's β, landing offset and pulse shape, the pfd bench's balance
+search, and the pump's current. Then:
 
-![Lock transient at typical](lock_transient.png)
+1. Settling run, trim part (behavioural oscillator and dividers, every other block transistors):
+   pump held, injection on, vctrl at the fit's 8.0 GHz. The delay code walks one step every 12
+   cycles toward the `lead` change, as the logic's trim does, and keeps the code one step past
+   it. The pump is then enabled for a segment at that code and one at the code before, which
+   gives the pump's net charge a cycle against the fb offset.
+2. Balance runs (same circuit, 8 cycles held, then 12 with the pump on, from the held state):
+   the balance code moves by the pump's net charge a cycle over the trim's unit charge until the
+   charge is within half a unit, at most three runs.
+3. Settling run, both loops: from the held state with a 20 ps phase error, the pump held for 32
+   cycles, then both loops on, checked every 100 ns until the static error moves less than
+   0.05 ps, at most three checks.
+4. Transistor run: the whole transistor loop from the settling run's filter nodes and codes. The
+   dividers leave reset at 4 ns, the reference is aligned at 10 ns to the running tank with a
+   5 ps phase step, and pump and injection start at 14 ns for ten reference cycles at a 2.5 ps
+   step limit. It reports the count, the correction (the tank's moves toward its lock point and
+   the pump's sign), and where its own loop settles: the tank's offset from the pulse plus the
+   pump's net charge a cycle over Icp, over the last five cycles. The spur is the sideband of
+   `clk_out` over those cycles, scaled up where the settled offset is larger than the run's.
 
-The lock bench runs the whole transistor loop in one transient at a 2.5 ps step limit. The
-dividers leave reset at 12 ns and the reference phase is moved onto the first `fb` edges. Then:
+![Settling run at typical](lock_transient.png)
 
-1. Part 1, 130 ns: pump on, injection off, from the vctrl at which the vco bench's band reaches
-   8.0 GHz at that corner.
-2. Part 2, 20 cycles: pump held, injection on at the trim register's reset code (32). The fb-to-ref
-   offset at the PFD, over the step of the delay bench, gives the trim correction.
-3. 8 cycles at the corrected code, then 8 cycles at the neighbour in the direction that `lead`
-   gives. The run uses the neighbour, one code past the sign change, as the trim logic would.
-4. Part 3, 50 cycles: both loops on, from a 20 ps step of the reference phase. vctrl is first
-   moved to the value at which the pump would hold the measured offset, from the pulse bench's
-   β and the vco bench's Kvco, so the slow type-I settling is not left in the run.
+The typical and slow columns come from one `signoff sim` run each, made with the three corners at
+once. Those runs judged the transistor run's correction against the settling run's lock point,
+which gave 0 at typical; the typical value above is the present rule applied to the same run's
+waveforms (see the failure note "Transistor run judged its correction against the behavioural
+lock point"). The fast run of the same version found no operating point for its transistor run;
+its transistor figures come from that part run alone with the present start states, from the
+end state of the fast settling run. The slow balance runs' last charge is not printed by that
+version.
 
-The run is locked when the fb-to-ref offset stays within 1 ps of its mean over the last 32 cycles,
-`fb` and `fbq` count 32 and 8 edges over them with the oscillator at 8.0 GHz within 100 ppm, and
-the static error moves by less than 0.5 ps over the last 100 ns. The parts are shorter than the
-plan's (250 ns, 30 cycles and 100 cycles), because the whole loop costs about 6 CPU seconds a
-nanosecond of simulated time.
+At typical the settling run does not settle within its three checks: after the start transient
+the pump's slow mode, with a time constant near 1 µs, moves the static error by more than
+0.05 ps in each 100 ns until the eighth check in a longer development run. The transistor run
+then counts right, pulls the tank from -0.03 ps to 4.5 ps within three cycles, and settles 4.4 ps
+from the pulse; the whole transistor tank runs about 4 MHz below the vco bench's fit (its period
+was 125.06 ps before the pulses started), which puts its own lock point 11 ps from the settling
+run's. At slow the settling run moves by 0.7 to 2.3 ps a check and the transistor run started
+from it settles 45.5 ps off, with the pump's charge of the wrong sign at first. At fast the
+settling run settles, but the whole transistor tank drifts from the pulses and slips by one lock
+point in the seventh cycle.
 
 ## Oscillator (vco bench)
 
@@ -100,9 +123,24 @@ nanosecond of simulated time.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| up/down mismatch over 0.3 to 0.9 V (%) | 0.05 | 0.05 | 0.05 | at most 3 |
-| worst of 10 mismatch samples (%) | 2.33 | 2.13 | 2.42 | at most 3 |
-| net charge per cycle, 100 ps pulses (fC) | 0.78 | 1.04 | 1.03 | project row, at most 0.15 |
+| up/down mismatch over 0.3 to 0.9 V (%) | 0.10 | 0.18 | 0.08 | at most 3 |
+| worst of 10 mismatch samples (%) | 2.44 | 2.13 | 2.42 | at most 3 |
+| pump current times filter resistance (V) | 1.005 | 0.977 | 1.046 | |
+| net charge per cycle, 100 ps pulses (fC) | 0.42 | 0.70 | 1.09 | project row, at most 0.15 |
+| leakage into vctrl with `cp_en` low, trim at 0, 127 and -128 (nA) | 0.003 | 0.52 | 0.007 | at most 2 at 125 C |
+
+The balance trim is at code 0 in every figure. The slow and fast sample figures come from runs
+before the trim was added.
+
+The pump's balance trim adds a steady current into vctrl while `cp_en` is high. Its reference is
+a copy of the up source, so a unit follows the pump current. At `icp` code 1 a unit is 0.80 ps
+of Icp over a 4 ns reference cycle at all three corners (pfd and cp benches). The other `icp`
+codes have not been run with the trim.
+
+| port | function |
+|---|---|
+| `bal[7:0]` | balance code, two's complement with `bal7` as the sign; code c adds c units of about Icp/5000 into vctrl, so positive codes add current |
+| `cp_en` | low forces the trim to code 0 internally and opens its output, so the trim puts nothing into vctrl |
 
 ## Dividers (divider bench)
 
@@ -113,12 +151,62 @@ nanosecond of simulated time.
 | `clk_out` toggles at 8.8 GHz input | yes | no | yes |
 | chain power with `clk_out` buffer (mW) | 7.86 | 5.37 | 10.37 |
 
-## Phase detector (pfd bench)
+## Phase detector and balance trim (pfd bench)
+
+The bench drives the PFD through two inverter stages and the top level's input wires, and the
+PFD drives the real charge pump and its bias into vctrl held at 0.6 V, with the sign flop and the
+lock window samplers as loads. A test cycle is one 4 ns reference cycle. A staircase of phase
+errors gives the pump's net charge in each cycle, a second run steps over the `lead` flip in
+0.25 ps steps both ways, and a third run reads the trim's steady current at every code with the
+pump idle and `cp_en` high. Figures from one `signoff sim signoff/canlock.toml pfd` run at each
+corner on the schematic, at pump current code 1.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| up/dn overlap at zero error (ps) | 75.6 | no figure | 53.8 | at most 100 |
-| `lead` flip point (ps) | 2.5 | no figure | 2.5 | within ±1 |
+| up/dn overlap at zero error (ps) | 64.8 | 90.5 | 45.9 | at most 100 |
+| up crosses half supply after dn, zero error (ps) | 23.7 | 34.1 | 17.3 | |
+| `lead` flip point (ps) | 28.0 | 39.5 | 20.9 | within ±1 |
+| `lead` hysteresis (ps) | 0.25 | 0.25 | 0 | |
+| pump balance less `lead` flip, code 0 (ps) | -18.9 | -27.4 | -11.8 | |
+| balance code found by the search | -44 | -65 | -27 | |
+| residual at that code (ps) | 0.03 | 0.35 | 0.06 | proposed, within ±1.5 |
+| balance step at that code (ps) | 0.45 | 0.75 | 0.44 | |
+| largest balance step over all codes (ps) | 1.45 | 1.51 | 1.96 | proposed, at most 1 |
+| smallest balance step over all codes (ps) | 0.28 | 0.26 | 0.33 | |
+| trim unit (nA) | 20.07 | 13.04 | 30.49 | |
+| net charge slope beyond the 1 ps steps (fC/ps) | 0.159 | 0.103 | 0.234 | |
+| trim range at that slope (ps) | -64.6 to 64.0 | -65.0 to 64.7 | -66.6 to 66.1 | |
+| bench CPU, three corners side by side (s) | 380 | 386 | 345 | |
 
-At slow the pfd bench stops because `lead` does not reach a logic level within its 1 ns test
-cycle, so the slow column has no figures.
+`lead` high means `fb` is late of the sign flop's decision point. The search sets the bits of
+`bal` from the MSB down and keeps a bit when `lead` is high, because a higher code adds current
+into vctrl and moves the balance point earlier. The bench takes the loop as settled at the
+pump's balance point for each code, from the staircase's net charge and the trim current, so it
+needs no closed loop. A short staircase with the trim held at code -45 at typical put the
+balance point at 28.79 ps, 0.33 ps later than the bench's 28.46 ps for that code, so the
+emulation holds to about a third of a picosecond there.
+
+The largest balance step misses 1 ps at every corner, although the unit is 0.80 ps of Icp over a
+reference cycle. The step lies at the untrimmed balance point itself, where the net charge a
+cycle rises by only 0.054 fC/ps at typical, 0.038 at slow and 0.060 at fast, against 0.1 to
+0.36 fC/ps elsewhere on the staircase. At the code the search finds, the step is at most 0.75 ps.
+`lead` flips 21 to 40 ps late, because with the pump's real gate loads and the top level's
+input wires the PFD's `up` output reaches half supply well after `dn` and only 78 % of the
+supply at zero error.
+
+On the ten fixed-seed mismatch samples at typical (`--samples 10`), the untrimmed balance less
+the `lead` flip has a mean of -20.3 ps and a standard deviation of 6.5 ps (-31.0 to -11.7 ps),
+and the search ends on codes -24 to -67.
+
+| figure over the ten samples | least | greatest | limit |
+|---|---|---|---|
+| pump balance less `lead` flip, code 0 (ps) | -31.0 | -11.7 | |
+| `lead` flip point (ps) | 6.6 | 51.3 | |
+| residual at the found code (ps) | 0.03 | 0.50 | proposed, within ±1.5 |
+| balance step at the found code (ps) | 0.26 | 0.68 | |
+| largest balance step over all codes (ps) | 0.83 | 15.9 | proposed, at most 1 |
+
+Sample 2 stopped in that run, because its net charge stays flat within 1e-5 fC from 19 to 24 ps
+and the bench then required a strict rise. The bench now reads such falls as flat, and the
+sample's figures above come from that run's own simulation outputs read again by the final bench
+code.
