@@ -53,8 +53,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - β of 0.15 to 0.25, a 4 ps step target at slow and a 7.5 ps error budget.
      - ``lock`` bench: both runs use the code one whole step past the ``lead`` sign change, and
-       the transistor run prints ``static_error_ps`` and ``spur_dbc``: 4.4 ps and -45.2 dBc at
-       typical, where its own loop settles.
+       the transistor run prints ``static_error_ps`` and ``spur_dbc``: 15.1 ps and -44.3 dBc at
+       typical in CI's run, where its own loop settles (4.4 ps and -45.2 dBc from its other
+       start state), so the fix is not yet shown.
    * - R5
      - A 55 ps pulse makes β vary about 5:1 over corners.
      - high
@@ -78,7 +79,7 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - ``lock`` bench: ``settle_ns``, ``drift_ps`` (the settling run's last 100 ns) and
        ``cpu_s`` with its parts at every corner. The settling run does not settle within its three
        checks at typical (0.13 ps) or slow (1.67 ps) and settles at fast (0.045 ps); the bench
-       costs 81 and 76 CPU minutes at typical and slow.
+       costs 81, 76 and 71 CPU minutes at typical, slow and fast.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium

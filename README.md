@@ -38,10 +38,10 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | loop locked (both runs of the lock bench) | 1 | 0, not met | 0, not met | 0, not met | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 0 (0.13 ps moved at the third check) | 0 (1.67 ps) | 1 (at 199 ns) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
-| static phase error after trim (ps) | at most 10 | 4.42 | 45.5, not met | 32.5, not met | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -45.2 | -14.8, not met | -18.4, not met | lock |
-| power in the transistor run (mW) | at most 35 | 12.47 | 8.81 | 16.6 | lock |
-| lock bench CPU (minutes) | | 81 | 76 | no whole run | lock |
+| static phase error after trim (ps) | at most 10 | 15.1, not met | 45.5, not met | 32.5, not met | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -44.3 | -14.8, not met | -18.4, not met | lock |
+| power in the transistor run (mW) | at most 35 | 12.48 | 8.81 | 16.6 | lock |
+| lock bench CPU (minutes) | | 81 | 76 | 71 | lock |
 | bandwidth, phase margin, jitter, lock time | | not built | | | model |
 
 The pump's typical mismatch figure is with the balance trim at code 0. Its slow and fast sample
@@ -61,24 +61,24 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The typical and slow columns each come from one `signoff sim` run of the lock bench, made with
-the three corners at once. In those runs the transistor run judged its correction against the
-settling run's lock point; the typical value of 1 above is the present rule (the tank's own
-moves toward its lock point, and the pump's sign) applied to the same run's waveforms, where
-the old rule gave 0. At fast the same version's transistor run found no operating point; the
-transistor figures of the fast column come from that part run alone with the present start
-states, from the end state of the fast run's settling part, which settled 199 ns after the pump
-was enabled.
+The typical and fast columns come from CI's `signoff run` on a clean clone of the commit that
+added the two-run bench. The slow column comes from one `signoff sim` run of the same bench
+made just before, with the three corners at once; in it the transistor run used the second of
+its start states and judged its correction against the settling run's lock point (0 either
+way at slow, where the pump's sign is wrong). CI's slow run had not finished when these figures
+were written.
 
-The loop is not yet locked at any corner. At typical the transistor run counts right, corrects
-and settles 4.4 ps from the pulse with a -45.2 dBc spur, but the settling run's static error
-still moved 0.13 ps in its third 100 ns, against 0.05 ps; run on in a development run, it
-settled at the eighth check. At slow the settling run does not settle, and the transistor run
-started from it settles 45.5 ps off. At fast the whole transistor tank slips by a lock point
-within ten cycles. The reasons are listed in `signoff/pending` and in the notes under
-`doc/failures/`. The lock bench costs 76 to 81 CPU minutes a corner, over the plan's 30: its
-block benches about 20, the trim and balance runs 25, the settling run 22, and the transistor
-run 11 to 14.
+The loop is not yet locked at any corner. At typical the transistor run counts right and
+corrects, but its loop settles 15.1 ps from the pulse, and the settling run's static error still
+moved 0.13 ps in its third 100 ns, against 0.05 ps; run on in a development run, it settled at
+the eighth check. The same transistor run started from the other start state (the filter free
+for the operating point) settled 4.4 ps from the pulse, so its settled figure still depends on
+its start by about 10 ps. At slow the settling run does not settle, and the transistor run
+started from it settles 45.5 ps off. At fast the settling run settles, but the whole transistor
+tank slips by a lock point within ten cycles. The reasons are listed in `signoff/pending` and in
+the notes under `doc/failures/`. The lock bench costs 71 to 81 CPU minutes a corner, over the
+plan's 30: its block benches about 20, the trim and balance runs 14 to 25, the settling run 17
+to 23, and the transistor run 11 to 20.
 
 ## Using it
 

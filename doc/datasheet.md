@@ -40,12 +40,12 @@ each row names the run that made it.
 | static error in the settling run (ps) | settling | 7.31 | 1.18 | 9.73 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| tank offset and pump shift, last five cycles (ps) | transistor | 3.55, -7.98 | 10.0, 35.5 | 3.10, 29.4 | |
-| static error where its own loop settles (ps) | transistor | 4.42 | 45.5 | 32.5 | at most 10 |
-| reference spur (dBc) | transistor | -45.2 | -14.8 | -18.4 | at most -40 |
-| supply power (mW) | transistor | 12.47 | 8.81 | 16.6 | at most 35 |
+| tank offset and pump shift, last five cycles (ps) | transistor | -2.88, -12.2 | 10.0, 35.5 | 3.10, 29.4 | |
+| static error where its own loop settles (ps) | transistor | 15.1 | 45.5 | 32.5 | at most 10 |
+| reference spur (dBc) | transistor | -44.3 | -14.8 | -18.4 | at most -40 |
+| supply power (mW) | transistor | 12.48 | 8.81 | 16.6 | at most 35 |
 | locked | both | 0 | 0 | 0 | 1 |
-| CPU of the bench (s) | all | 4871 | 4589 | | |
+| CPU of the bench (s) | all | 4842 | 4589 | 4243 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -73,20 +73,19 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The typical and slow columns come from one `signoff sim` run each, made with the three corners at
-once. Those runs judged the transistor run's correction against the settling run's lock point,
-which gave 0 at typical; the typical value above is the present rule applied to the same run's
-waveforms (see the failure note "Transistor run judged its correction against the behavioural
-lock point"). The fast run of the same version found no operating point for its transistor run;
-its transistor figures come from that part run alone with the present start states, from the
-end state of the fast settling run. The slow balance runs' last charge is not printed by that
-version.
+The typical and fast columns come from CI's `signoff run` on a clean clone of the commit that
+added the two-run bench; the slow column from one `signoff sim` run of the same bench made just
+before with the three corners at once, in which the transistor run used its second start state
+and judged its correction against the settling run's lock point. At typical that earlier run's
+transistor part, from the second start state, settled at 4.4 ps (tank 3.55 ps, pump shift
+-7.98 ps) with a -45.2 dBc spur, against 15.1 ps from the first start state in CI: where the
+transistor run's loop settles still depends on its start by about 10 ps.
 
 At typical the settling run does not settle within its three checks: after the start transient
 the pump's slow mode, with a time constant near 1 µs, moves the static error by more than
 0.05 ps in each 100 ns until the eighth check in a longer development run. The transistor run
-then counts right, pulls the tank from -0.03 ps to 4.5 ps within three cycles, and settles 4.4 ps
-from the pulse; the whole transistor tank runs about 4 MHz below the vco bench's fit (its period
+then counts right and corrects (in the earlier run the pulses pulled the tank from -0.03 ps to
+4.5 ps within three cycles); the whole transistor tank runs about 4 MHz below the vco bench's fit (its period
 was 125.06 ps before the pulses started), which puts its own lock point 11 ps from the settling
 run's. At slow the settling run moves by 0.7 to 2.3 ps a check and the transistor run started
 from it settles 45.5 ps off, with the pump's charge of the wrong sign at first. At fast the
