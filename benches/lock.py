@@ -38,16 +38,19 @@ CHECK = 100e-9          # span over which the drift is judged
 # 0.059, 0.064 and 0.032 ps in successive spans: a fast part that dies in about 300 ns, then the
 # pump's slow mode (near its balance the pump's slope is a third of the trim run's, so the type-I
 # time constant is about 1 us), which passes the limit at the eighth span, 47 CPU minutes in.
-# Until the start is within the 0.5 ps that one check needs, three checks keep the run near 20
-# CPU minutes.
-CHECKS = 3              # most spans before the run gives up
+# Most of the fast part was the kick of the pump's enable; with the start lowered by it, a
+# development run at typical moved 0.59, 0.19, 0.095 and 0.035 ps and passed at the fourth span.
+CHECKS = 4              # most spans before the run gives up
 BALANCE_RUNS = 3        # most runs of the balance search in the loop
 # With the pump enabled at once, the trim's current and the oscillator's start moved the balance
 # point by several ps over the first ten cycles; the trim run holds the pump for its walk.
 BALANCE_HOLD = 8        # cycles with the pump held before a balance point is read
+KICK_CYCLES = 4         # cycles from the pump's enable over which its kick is read
 DRIFT = 0.05e-12        # largest drift of the static error over CHECK
 PHASE_ERROR = 20e-12    # the oscillator starts this late in the settling run
 RELEASE = 2e-9          # logic divider leaves reset
+SETTLE_RSHUNT = "1e12"   # leak from every node in the settling runs (settling_circuit)
+MOVE_RELEASE = 1e-9     # a hold that moves its nodes after the operating point lets go here
 # With no transistor tank the run could take larger steps, but the injection path's edges then
 # come late: at typical the oscillator settled 2.8 ps off with a 1 ns limit and 0.5 ps off with
 # 5 ps, against a run at 2.5 ps. 5 ps keeps the trim's decision within a fifth of a code step.
@@ -117,7 +120,7 @@ def alter_code(prefix, count, variable, vdd):
     return "\n".join(lines)
 
 
-def hold_lines(nodes, release=0.0, name="hold", at_op=True):
+def hold_lines(nodes, release=0.0, name="hold", at_op=True, moved=None):
     """Hold NODES (name: volts) at their presets for the operating point, and let go over 1 ps at
     RELEASE (the first picosecond by default).
 
@@ -125,12 +128,19 @@ def hold_lines(nodes, release=0.0, name="hold", at_op=True):
     no start, and its transient fallback drops every .ic. A 1 S conductance to the preset keeps
     the preset through the stepping and that fallback, and acts on nothing after it lets go,
     which is always before the loops close. With AT_OP false the hold is off for the operating
-    point and pulls the nodes to their presets from the first picosecond."""
+    point and pulls the nodes to their presets from the first picosecond. MOVED (name: volts)
+    gives values that the hold pulls the nodes to from the first picosecond, so the operating
+    point is found at the presets and the run starts from the moved values; the hold then lets
+    go at MOVE_RELEASE unless RELEASE is later."""
+    if moved is not None:
+        release = max(release, MOVE_RELEASE)
     first = "0 1" if at_op else "0 0 1p 1"
     ramp = f"{first} {release:.6e} 1 {release + 1e-12:.6e} 0" if release > 0 else "0 1 1p 0"
     lines = ["* START STATE", f"V{name}_release {name}_release 0 pwl({ramp})"]
     for index, (node, value) in enumerate(nodes.items()):
-        lines += [f"V{name}{index} {name}{index} 0 {value:.6f}",
+        level = (f"{value:.6f}" if moved is None
+                 else f"pwl(0 {value:.6f} 1p {moved[node]:.6f})")
+        lines += [f"V{name}{index} {name}{index} 0 {level}",
                   f"B{name}{index} 0 {node} I = (v({name}{index}) - v({node}))*v({name}_release)"]
     return "\n".join(lines) + "\n"
 
@@ -207,8 +217,10 @@ XWvctrl vctrl 0 cparasitic c=10f
 
 * A 1 Tohm leak from every node lets source stepping find the operating point; without it the
 * latches and the pump's parked trim failed every stepping and, at some presets, ngspice's
-* transient fallback too. It draws 0.5 pA from vctrl, against the trim's 20 nA unit.
-.options method=trap rshunt=1e12
+* transient fallback too. It draws 0.5 pA from vctrl, against the trim's 20 nA unit. The
+* operating point is found at presets where it was found before (hold_lines), since small moves
+* of them made the transient fallback fail.
+.options method=trap rshunt={SETTLE_RSHUNT}
 """
 
 
@@ -286,12 +298,14 @@ def trim_deck(corner, preset, phase0, slot):
     return circuit + "\n".join(control) + "\n"
 
 
-def settle_deck(corner, preset, trim, phase0, slot, vctrl):
+def settle_deck(corner, preset, trim, phase0, slot, vctrl, start):
     """Both loops from the predicted state with a phase error, the pump held for HOLD cycles,
-    then checked every CHECK until the phase moves less than DRIFT over one."""
+    then checked every CHECK until the phase moves less than DRIFT over one. The operating point
+    is found with the filter at VCTRL, and the run starts with it at START."""
     hold = HOLD * CYCLE
-    circuit = settling_circuit(corner, preset, trim, [(0, 0), (hold, 1)], phase0, slot)
-    circuit += hold_lines({"vctrl": vctrl, "xfilter.zero": vctrl})
+    circuit = settling_circuit(corner, preset, trim, [(0, 0), (hold - QUIET, 1)], phase0, slot)
+    circuit += hold_lines({"vctrl": vctrl, "xfilter.zero": vctrl},
+                          moved={"vctrl": start, "xfilter.zero": start})
     stops = [hold + k * CHECK - QUIET for k in range(CHECKS + 1)]
     control = control_head(SETTLE_SAVED)
     control += [f"stop when time = {stop:.6e}" for stop in stops]
@@ -349,6 +363,27 @@ def filter_charge(table, refs, c1, c2, wire=10e-15):
         vctrl = np.trapezoid(table["vctrl"][window], time) / span
         charges.append(c1 * zero + (c2 + wire) * vctrl)
     return np.array(charges)
+
+
+def enable_kick(table, preset, half, enable, steady, cycles=KICK_CYCLES):
+    """Charge that enabling the pump puts into the filter: the charge over the cycle of the
+    enable and the CYCLES - 1 after it, less CYCLES times the STEADY net charge a cycle."""
+    refs = rising(table, "ref_out", half, enable - 2 * CYCLE, enable + (cycles + 0.5) * CYCLE)
+    before = refs[refs < enable - 1.6e-9]
+    if before.size == 0:
+        raise measure.MeasureError("no reference edge before the pump was enabled")
+    first = int(np.searchsorted(refs, before[-1]))
+    if refs.size < first + cycles + 1:
+        raise measure.MeasureError("too few reference edges after the pump was enabled")
+    charges = filter_charge(table, refs[[first, first + cycles]], preset["filter_c1"],
+                            preset["filter_c2"])
+    return float(charges[1] - charges[0] - cycles * steady)
+
+
+def kick_start(preset, vctrl, kick):
+    """Filter preset that the enable's kick brings to VCTRL: both nodes lower by the kick over
+    the filter's whole capacitance."""
+    return vctrl - kick / (preset["filter_c1"] + preset["filter_c2"])
 
 
 def pulse_middles(table, half, start, stop):
@@ -472,7 +507,7 @@ def balance_deck(corner, preset, trim):
     control = (control_head(SETTLE_SAVED)
                + [f"tran {SETTLE_STEP} {stop + 0.1e-9:.6e} 0 {STEP_LIMIT:.3g}"]
                + control_tail(SETTLE_SAVED))
-    return circuit + "\n".join(control) + "\n", stop
+    return circuit + "\n".join(control) + "\n", stop, hold
 
 
 def run_balance(corner, preset, trim):
@@ -480,7 +515,7 @@ def run_balance(corner, preset, trim):
     trim run's state, averaged over the last READ cycles; and the balance point that the trim
     run's charge slope gives from them."""
     half = corner.vdd / 2
-    deck, stop = balance_deck(corner, preset, trim)
+    deck, stop, enable = balance_deck(corner, preset, trim)
     code = preset["balance_code"]
     name = f"settle_balance_{'m' if code < 0 else 'p'}{abs(code)}"
     run = spice.run(corner, name, deck, timeout=3600, models=[MODEL])
@@ -493,7 +528,8 @@ def run_balance(corner, preset, trim):
     offset = float(np.mean(offsets[:-1]))
     charge = float(np.mean(per_cycle))
     return {"offset_s": offset, "charge_c": charge,
-            "balance_s": offset - charge / trim["charge_gain"]}
+            "balance_s": offset - charge / trim["charge_gain"],
+            "kick_c": enable_kick(table, preset, half, enable, charge)}
 
 
 def balance_setting(corner, preset, trim):
@@ -542,7 +578,7 @@ def run_settle(corner, preset, trim, prediction):
     phase0 = prediction["phase0"] - 2 * math.pi * F_OSC * PHASE_ERROR
     run = spice.run(corner, "settle_loop",
                     settle_deck(corner, preset, trim["code"], phase0, trim["slot"],
-                                prediction["vctrl"]),
+                                prediction["op_vctrl"], prediction["start_vctrl"]),
                     timeout=5400, paused=True, models=[MODEL])
     figures = run.figures()
     table = run.table("settle.txt", SETTLE_COLUMNS)
@@ -573,6 +609,10 @@ def run_settle(corner, preset, trim, prediction):
                                     and result["settle_fb_counts_right"] == 1
                                     and result["settle_static_error_ps"] < presets.HALF_PERIOD * 0.5e12)
 
+    refs, _ = cycle_offsets(table, half, end - READ * CYCLE - 0.5e-9, end)
+    steady = float(np.mean(np.diff(filter_charge(table, refs, preset["filter_c1"],
+                                                 preset["filter_c2"]))))
+    result["settle_kick_fc"] = enable_kick(table, preset, half, start - QUIET, steady) * 1e15
     window = table["time"] >= end - CYCLE
     refs_last = rising(table, "ref_out", half, end - 2 * CYCLE, end)
     result["_vctrl"] = float(np.mean(table["vctrl"][window]))
@@ -588,12 +628,13 @@ def run_settle(corner, preset, trim, prediction):
 # TRANSISTOR RUN
 
 # Start states of the transistor run, tried in turn until ngspice finds the operating point: the
-# filter held at its settled values with a 1 Tohm leak from every node (source stepping converged
-# at fast and typical, and went to the transient fallback at slow), then the filter free for the
-# operating point with a 1 Gohm leak (gmin stepping converged at typical and slow, and the
-# fallback failed at fast). Either way the filter is at its settled values 6 ns before the loops
-# close, and the 0.5 nA that 1 Gohm draws from vctrl moves it by 0.02 fC over the run.
-T_STARTS = ({"filter_at_op": True, "rshunt": "1e12"}, {"filter_at_op": False, "rshunt": "1e9"})
+# filter free for the operating point with a 1 Gohm leak from every node (gmin stepping converged
+# at typical, source stepping at slow, and the transient fallback failed at fast), then the filter
+# held at its settled values with a 1 Tohm leak (source stepping converged at fast and typical;
+# at slow the transient fallback ran for over 30 minutes). Either way the filter is at its
+# settled values 6 ns before the loops close, and the 0.5 nA that 1 Gohm draws from vctrl moves
+# it by 0.02 fC over the run.
+T_STARTS = ({"filter_at_op": False, "rshunt": "1e9"}, {"filter_at_op": True, "rshunt": "1e12"})
 
 
 def transistor_deck(corner, preset, trim, settled, start=T_STARTS[0]):
@@ -638,8 +679,12 @@ Cclk_wire clk_out 0 100f
     crossing = preset["crossing_v"]
     circuit += hold_lines({"xdut.tank_p": crossing, "xdut.tank_n": crossing}, name="tank")
     circuit += "Ikick xdut.tank_n xdut.tank_p pulse(0 2m 10p 10p 10p 40p 1)\n"
+    # Both filter nodes start lower by the kick that enabling the pump gave in the settling run.
+    drop = settled["settle_kick_fc"] * 1e-15 / (preset["filter_c1"] + preset["filter_c2"])
     circuit += hold_lines({"vctrl": settled["_vctrl"], "xdut.xfilter.zero": settled["_zero"]},
-                          release=T_START - T_FREE, at_op=start["filter_at_op"])
+                          release=T_START - T_FREE, at_op=start["filter_at_op"],
+                          moved={"vctrl": settled["_vctrl"] - drop,
+                                 "xdut.xfilter.zero": settled["_zero"] - drop})
     period_guess = 1 / F_OSC
     control = f"""
 .control
@@ -787,11 +832,17 @@ def measure_lock(corner):
     found = balance_setting(corner, preset, trim)
     preset = dict(preset, balance_code=found["code"])
     trim = dict(trim, balance_code=found["code"], balance_s=found["balance_s"])
-    # The balance code nulls the pump's charge at the trim run's held state, so the settled loop
-    # sits there. The balance point extrapolated with the trim run's charge slope is printed but
-    # not used: near its balance the pump's slope is about a third of that, and at typical a
-    # start 1 mV above the held state drifted more than one at it.
-    prediction = settle_prediction(preset, trim, 0.0)
+    # Settled, the pump's net charge is zero: fb moves from the held offset by the balance run's
+    # charge over the pump's slope near its balance on the pfd bench (a third of the trim run's
+    # slope). The filter starts lower by the kick that enabling the pump gave in that run.
+    # The operating point is found at the held state (vctrl and phase), where ngspice found it
+    # in every earlier run; the filter moves to its start in the first nanosecond, and the
+    # phase is set by the pulses within the HOLD cycles.
+    near = preset["balance"]["charge_gain_min_fc_per_ps"] * 1e-15 / 1e-12
+    held = settle_prediction(preset, trim, 0.0)
+    prediction = settle_prediction(preset, trim, found["charge_c"] / near)
+    prediction.update(phase0=held["phase0"], op_vctrl=held["vctrl"],
+                      start_vctrl=kick_start(preset, prediction["vctrl"], found["kick_c"]))
     trimmed = cpu_seconds()
     settled = run_settle(corner, preset, trim, prediction)
     settling = cpu_seconds()
@@ -824,6 +875,7 @@ def measure_lock(corner):
         "balance_runs": found["runs"],
         "balance_charge_fc": found["charge_c"] * 1e15,
         "balance_unit_fc": found["unit_c"] * 1e15,
+        "kick_balance_fc": found["kick_c"] * 1e15,
         "band": preset["band"],
         "icp_code": preset["icp_code"],
         "beta": preset["beta"],
