@@ -35,13 +35,12 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.44 | 2.13 | 2.42 | cp |
-| loop locked (both runs of the lock bench) | 1 | 0, not met | 0, not met | 0, not met | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 0 (0.13 ps moved at the third check) | 0 (1.67 ps) | 1 (at 199 ns) | lock |
+| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (1.36 ps moved at the fourth check) | 0 (0.052 ps) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
-| static phase error after trim (ps) | at most 10 | 15.1, not met | 45.5, not met | 32.5, not met | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -44.3 | -14.8, not met | -18.4, not met | lock |
-| power in the transistor run (mW) | at most 35 | 12.48 | 8.81 | 16.6 | lock |
-| lock bench CPU (minutes) | | 81 | 76 | 71 | lock |
+| static phase error after trim (ps) | at most 10 | 4.52 | 47.3, not met | 33.1, not met | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -15.0, not met | -16.8, not met | lock |
+| power in the transistor run (mW) | at most 35 | 12.47 | 8.80 | 16.6 | lock |
 | bandwidth, phase margin, jitter, lock time | | not built | | | model |
 
 The pump's typical mismatch figure is with the balance trim at code 0. Its slow and fast sample
@@ -61,24 +60,21 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The typical and fast columns come from CI's `signoff run` on a clean clone of the commit that
-added the two-run bench. The slow column comes from one `signoff sim` run of the same bench
-made just before, with the three corners at once; in it the transistor run used the second of
-its start states and judged its correction against the settling run's lock point (0 either
-way at slow, where the pump's sign is wrong). CI's slow run had not finished when these figures
-were written.
+The lock columns come from one `signoff sim signoff/canlock.toml lock --corner CORNER` run at
+each corner of the commit that lowered the settling run's start by the pump's enable kick, made
+with the three corners side by side; CI's `signoff run` runs the same bench.
 
-The loop is not yet locked at any corner. At typical the transistor run counts right and
-corrects, but its loop settles 15.1 ps from the pulse, and the settling run's static error still
-moved 0.13 ps in its third 100 ns, against 0.05 ps; run on in a development run, it settled at
-the eighth check. The same transistor run started from the other start state (the filter free
-for the operating point) settled 4.4 ps from the pulse, so its settled figure still depends on
-its start by about 10 ps. At slow the settling run does not settle, and the transistor run
-started from it settles 45.5 ps off. At fast the settling run settles, but the whole transistor
+The loop locks at typical: the settling run settles 399 ns after the pump is enabled (0.032 ps
+moved in its fourth 100 ns), and the transistor run counts right, corrects, and settles 4.5 ps
+from the pulse with a -44.4 dBc spur. Enabling the pump puts about 3.4 fC into the filter, which
+the type-I loop removes on a time constant near 1 us; the settling run now starts lower by the
+kick read in the balance run, which brought the settling from the eighth check to the fourth at
+typical. At slow the settling run still moves 1.4 ps in its fourth check, and the transistor run
+started from it settles 47.3 ps off and its correction is judged wrong. At fast the
+settling run moves 0.052 ps in its fourth check, just over the limit, and the whole transistor
 tank slips by a lock point within ten cycles. The reasons are listed in `signoff/pending` and in
-the notes under `doc/failures/`. The lock bench costs 71 to 81 CPU minutes a corner, over the
-plan's 30: its block benches about 20, the trim and balance runs 14 to 25, the settling run 17
-to 23, and the transistor run 11 to 20.
+the notes under `doc/failures/`. Each lock run took 80 to 85 minutes of wall time with the three
+corners side by side on 8 cores, over the plan's 30 CPU minutes a corner.
 
 ## Using it
 
@@ -96,7 +92,8 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 | `make corners` | the lock bench at every corner, one after the other |
 
 On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
-over the 30 minutes it aims at, because the lock bench runs for over an hour at each corner.
+over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner;
+the lock bench is listed first so that its three corners start at once.
 
 ## Layout of the project
 

@@ -34,18 +34,18 @@ each row names the run that made it.
 | delay code kept, correction from reset code 32 | settling (trim) | 25, -7 | 37, +5 | 43, +11 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
 | balance code: pfd bench, first in the loop, kept | settling (balance runs) | -43, -90, -81 | -58, -120, -103 | -27, -52, -52 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | | | within half a unit (0.040) |
-| settled (static error moves under 0.05 ps in 100 ns) | settling | 0 | 0 | 1 | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.130 | 1.67 | 0.045 | 0.05 |
-| static error in the settling run (ps) | settling | 7.31 | 1.18 | 9.73 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | -0.025 | +0.039 | within half a unit (0.040, 0.014, 0.061) |
+| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.43 | 2.30 | 3.88 | |
+| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 0 | 1 |
+| static error moved in the last 100 ns (ps) | settling | 0.032 | 1.36 | 0.052 | 0.05 |
+| static error in the settling run (ps) | settling | 6.98 | 4.82 | 9.94 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| tank offset and pump shift, last five cycles (ps) | transistor | -2.88, -12.2 | 10.0, 35.5 | 3.10, 29.4 | |
-| static error where its own loop settles (ps) | transistor | 15.1 | 45.5 | 32.5 | at most 10 |
-| reference spur (dBc) | transistor | -44.3 | -14.8 | -18.4 | at most -40 |
-| supply power (mW) | transistor | 12.48 | 8.81 | 16.6 | at most 35 |
-| locked | both | 0 | 0 | 0 | 1 |
-| CPU of the bench (s) | all | 4842 | 4589 | 4243 | |
+| static error where its own loop settles (ps) | transistor | 4.52 | 47.3 | 33.1 | at most 10 |
+| reference spur (dBc) | transistor | -44.4 | -15.0 | -16.8 | at most -40 |
+| supply power (mW) | transistor | 12.47 | 8.80 | 16.65 | at most 35 |
+| locked | both | 1 | 0 | 0 | 1 |
+| wall time of the bench, three corners side by side (min) | all | 85 | 83 | 80 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -59,38 +59,37 @@ search, and the pump's current. Then:
    gives the pump's net charge a cycle against the fb offset.
 2. Balance runs (same circuit, 8 cycles held, then 12 with the pump on, from the held state):
    the balance code moves by the pump's net charge a cycle over the trim's unit charge until the
-   charge is within half a unit, at most three runs.
-3. Settling run, both loops: from the held state with a 20 ps phase error, the pump held for 32
-   cycles, then both loops on, checked every 100 ns until the static error moves less than
-   0.05 ps, at most three checks.
-4. Transistor run: the whole transistor loop from the settling run's filter nodes and codes. The
-   dividers leave reset at 4 ns, the reference is aligned at 10 ns to the running tank with a
-   5 ps phase step, and pump and injection start at 14 ns for ten reference cycles at a 2.5 ps
-   step limit. It reports the count, the correction (the tank's moves toward its lock point and
+   charge is within half a unit, at most three runs. Each run also reads the kick that enabling
+   the pump puts into the filter (the charge over the enable's cycle and the next three, less
+   four cycles of the net charge at its end).
+3. Settling run, both loops: the filter starts where the pump's net charge is zero (the kept
+   balance run's charge over the pump's slope near balance on the pfd bench), lowered by that
+   run's kick so that the enable brings it there, with a 20 ps phase error. The pump is held for
+   32 cycles and enabled in the quiet time before a reference edge; both loops then run, checked
+   every 100 ns until the static error moves less than 0.05 ps, at most four checks.
+4. Transistor run: the whole transistor loop from the settling run's filter nodes, lowered by the
+   kick read in the settling run, and codes. The dividers leave reset at 4 ns, the reference is
+   aligned at 10 ns to the running tank with a 5 ps phase step, and pump and injection start at
+   14 ns for ten reference cycles at a 2.5 ps step limit. Its operating point is found with the
+   filter free first, and with the filter held at its settled values if that fails. It reports the count, the correction (the tank's moves toward its lock point and
    the pump's sign), and where its own loop settles: the tank's offset from the pulse plus the
    pump's net charge a cycle over Icp, over the last five cycles. The spur is the sideband of
    `clk_out` over those cycles, scaled up where the settled offset is larger than the run's.
 
 ![Settling run at typical](lock_transient.png)
 
-The typical and fast columns come from CI's `signoff run` on a clean clone of the commit that
-added the two-run bench; the slow column from one `signoff sim` run of the same bench made just
-before with the three corners at once, in which the transistor run used its second start state
-and judged its correction against the settling run's lock point. At typical that earlier run's
-transistor part, from the second start state, settled at 4.4 ps (tank 3.55 ps, pump shift
--7.98 ps) with a -45.2 dBc spur, against 15.1 ps from the first start state in CI: where the
-transistor run's loop settles still depends on its start by about 10 ps.
+The figures come from one `signoff sim` run of the lock bench at each corner, with the three
+corners side by side, on the commit that lowered the settling run's start by the pump's enable
+kick. At slow the transistor run found its operating point with the filter free, at fast with
+the filter held after the free start failed.
 
-At typical the settling run does not settle within its three checks: after the start transient
-the pump's slow mode, with a time constant near 1 µs, moves the static error by more than
-0.05 ps in each 100 ns until the eighth check in a longer development run. The transistor run
-then counts right and corrects (in the earlier run the pulses pulled the tank from -0.03 ps to
-4.5 ps within three cycles); the whole transistor tank runs about 4 MHz below the vco bench's fit (its period
-was 125.06 ps before the pulses started), which puts its own lock point 11 ps from the settling
-run's. At slow the settling run moves by 0.7 to 2.3 ps a check and the transistor run started
-from it settles 45.5 ps off, with the pump's charge of the wrong sign at first. At fast the
-settling run settles, but the whole transistor tank drifts from the pulses and slips by one lock
-point in the seventh cycle.
+At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump
+is enabled; without the lowered start it needed eight. The transistor run counts right and
+corrects, and its loop settles 4.52 ps from the pulse, where the spur is -44.4 dBc. At slow the
+settling run moves by 2.9 to 1.4 ps a check, and the transistor run started from it settles
+47.3 ps off. At fast the settling run moves 0.105 ps in each of its first three checks and
+0.052 ps in the fourth, and the whole transistor tank drifts from the pulses and slips by one
+lock point within ten cycles, as in the previous commit's runs.
 
 ## Oscillator (vco bench)
 

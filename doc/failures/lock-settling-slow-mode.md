@@ -19,5 +19,9 @@ first cycle. The bench's start is not yet within the 0.5 ps that one check needs
 sized to three checks (about 20 CPU minutes) so that it reports the miss instead of running for
 the better part of an hour.
 
-Not fixed yet. Two ways remain: read the pump's slope near its balance in the loop and start from
-the settled state it gives, or raise the loop's gain near balance in the pump and PFD.
+Fixed in part: most of the fast part was the kick of the pump's enable (see the note on it). With
+the settling run's start lowered by the kick and placed where the balance run's net charge over
+the pump's slope near balance puts the settled state, the typical settling run moved 0.59, 0.19,
+0.095 and 0.032 ps and passed at its fourth check, 399 ns after the enable; the run now has four
+checks. At slow (1.36 ps at the fourth check) and fast (0.052 ps) it still does not pass. Raising
+the loop's gain near balance in the pump and PFD, or a pump whose enable moves no charge, remain.

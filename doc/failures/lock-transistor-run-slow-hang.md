@@ -17,8 +17,9 @@ bias 0.093 V, against 0.600 V and 0.347 V from gmin stepping), and a settling ru
 9.5 ps in its first 100 ns. The bound was dropped.
 
 Fix: the transistor run tries the filter-free start state first. With the filter free the
-operating point does not depend on the settled values; on earlier settled states it converged by
-gmin stepping at typical, by source stepping at slow, and by the default transient at fast
-within a minute. The filter-held start is the fallback; it is the one that hung at slow, so a
+operating point does not depend on the settled values; it converged by gmin stepping at typical
+and by source stepping at slow. At fast its default transient converged in one trial and failed
+with "timestep too small" within minutes in the lock runs of this fix, where the held start then
+converged by source stepping. The filter-held start is the fallback; it is the one that hung at slow, so a
 hang there is still possible if the free start ever fails at slow. The lock bench's time-out is
 105 minutes, so such a hang ends the bench, not CI.
