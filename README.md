@@ -92,8 +92,8 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 | `make corners` | the lock bench at every corner, one after the other |
 
 On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
-over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner;
-the lock bench is listed first so that its three corners start at once.
+over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner,
+and signoff starts it after the vco, delay, pulse and cp benches.
 
 ## Layout of the project
 
