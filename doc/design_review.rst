@@ -53,9 +53,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - β of 0.15 to 0.25, a 4 ps step target at slow and a 7.5 ps error budget.
      - ``lock`` bench: both runs use the code one whole step past the ``lead`` sign change, and
-       the transistor run prints ``static_error_ps`` and ``spur_dbc``: 15.1 ps and -44.3 dBc at
-       typical in CI's run, where its own loop settles (4.4 ps and -45.2 dBc from its other
-       start state), so the fix is not yet shown.
+       the transistor run prints ``static_error_ps`` and ``spur_dbc``: 4.52 ps and -44.4 dBc at
+       typical where its own loop settles (signoff sim run of the lock bench, schematic), so the
+       fix is shown at typical; 47.3 ps and 33.1 ps at slow and fast, where the loop does not
+       lock yet.
    * - R5
      - A 55 ps pulse makes β vary about 5:1 over corners.
      - high
@@ -77,9 +78,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step. Since
        R14 the bench is the specification's two-run form.
      - ``lock`` bench: ``settle_ns``, ``drift_ps`` (the settling run's last 100 ns) and
-       ``cpu_s`` with its parts at every corner. The settling run does not settle within its three
-       checks at typical (0.13 ps) or slow (1.67 ps) and settles at fast (0.045 ps); the bench
-       costs 81, 76 and 71 CPU minutes at typical, slow and fast.
+       ``cpu_s`` with its parts at every corner. With its start lowered by the pump's enable kick
+       the settling run settles at its fourth check at typical (0.032 ps) and not at slow
+       (1.36 ps) or fast (0.052 ps); the bench takes 80 to 85 minutes of wall time a corner with
+       the three corners side by side.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium
@@ -155,8 +157,11 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - The lock run kicked vctrl with an ideal current source and had no operating point at slow.
      - high
      - No source acts on the loop during a run. Presets are node voltages, held for the
-       operating point and released in the first picosecond; in the transistor run the filter
-       nodes are held until 6 ns before the pump and injection start.
+       operating point and released in the first picosecond; the settling run's filter is held at
+       the trim run's state for the operating point, moved to its own start and released at 1 ns,
+       long before the pump is enabled. In the transistor run the filter nodes are free for the
+       operating point (held if that fails) and held until 6 ns before the pump and injection
+       start.
      - ``lock`` bench at every corner.
    * - R16
      - The lock window fires at about 5 ps.
