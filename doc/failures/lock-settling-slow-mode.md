@@ -21,7 +21,7 @@ the better part of an hour.
 
 Fixed in part: most of the fast part was the kick of the pump's enable (see the note on it). With
 the settling run's start lowered by the kick and placed where the balance run's net charge over
-the pump's slope near balance puts the settled state, the typical settling run moved 0.59, 0.19,
-0.095 and 0.032 ps and passed at its fourth check, 399 ns after the enable; the run now has four
-checks. At slow (1.36 ps at the fourth check) and fast (0.052 ps) it still does not pass. Raising
+the pump's slope near balance puts the settled state, the typical settling run of CI's lock
+bench moved 0.59, 0.18, 0.097 and 0.032 ps and passed at its fourth check, 399 ns after the
+enable; the run now has four checks. At slow (1.36 ps at the fourth check) and fast (0.052 ps) it still does not pass. Raising
 the loop's gain near balance in the pump and PFD, or a pump whose enable moves no charge, remain.
