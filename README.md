@@ -93,7 +93,9 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 
 On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
 over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner,
-and signoff starts it after the vco, delay, pulse and cp benches.
+and signoff starts it after the vco, delay, pulse and cp benches: `.ci/run` on a clean clone of
+the commit that locked the loop at typical took 6837 s on 8 cores, the lock bench 92 to 97 CPU
+minutes a corner.
 
 ## Layout of the project
 
