@@ -680,11 +680,11 @@ Cclk_wire clk_out 0 100f
     circuit += hold_lines({"xdut.tank_p": crossing, "xdut.tank_n": crossing}, name="tank")
     circuit += "Ikick xdut.tank_n xdut.tank_p pulse(0 2m 10p 10p 10p 40p 1)\n"
     # Both filter nodes start lower by the kick that enabling the pump gave in the settling run.
-    drop = settled["settle_kick_fc"] * 1e-15 / (preset["filter_c1"] + preset["filter_c2"])
+    kick = settled["settle_kick_fc"] * 1e-15
     circuit += hold_lines({"vctrl": settled["_vctrl"], "xdut.xfilter.zero": settled["_zero"]},
                           release=T_START - T_FREE, at_op=start["filter_at_op"],
-                          moved={"vctrl": settled["_vctrl"] - drop,
-                                 "xdut.xfilter.zero": settled["_zero"] - drop})
+                          moved={"vctrl": kick_start(preset, settled["_vctrl"], kick),
+                                 "xdut.xfilter.zero": kick_start(preset, settled["_zero"], kick)})
     period_guess = 1 / F_OSC
     control = f"""
 .control
