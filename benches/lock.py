@@ -681,10 +681,10 @@ Cclk_wire clk_out 0 100f
     circuit += "Ikick xdut.tank_n xdut.tank_p pulse(0 2m 10p 10p 10p 40p 1)\n"
     # Both filter nodes start lower by the kick that enabling the pump gave in the settling run.
     kick = settled["settle_kick_fc"] * 1e-15
-    circuit += hold_lines({"vctrl": settled["_vctrl"], "xdut.xfilter.zero": settled["_zero"]},
-                          release=T_START - T_FREE, at_op=start["filter_at_op"],
-                          moved={"vctrl": kick_start(preset, settled["_vctrl"], kick),
-                                 "xdut.xfilter.zero": kick_start(preset, settled["_zero"], kick)})
+    nodes = {"vctrl": settled["_vctrl"], "xdut.xfilter.zero": settled["_zero"]}
+    circuit += hold_lines(nodes, release=T_START - T_FREE, at_op=start["filter_at_op"],
+                          moved={node: kick_start(preset, value, kick)
+                                 for node, value in nodes.items()})
     period_guess = 1 / F_OSC
     control = f"""
 .control
