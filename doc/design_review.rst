@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases through the plan and reported only faults they could show. R1 to R12 came from the first
 round and were fixed in the plan before any circuit was drawn. S1 to S3 came from a second
 reading of the plan and the specification, with nothing simulated. R13 to R18 came from a review
-of the first transistor loop, and R19 to R23 from a review of the revised plan.
+of the first transistor loop, R19 to R23 from a review of the revised plan, and R24 from the
+loop model and the pfd bench.
 
 Each row names the run or test that covers the fix. Where the part that will cover it is not
 built yet, the row says so, and the item stands in ``signoff/pending``.
@@ -36,17 +37,19 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        sides of the code it keeps.
      - ``lock`` bench (settling run): ``trim_code``, ``trim_correction``, ``lead_at_code``,
        ``lead_at_neighbour`` and ``lead_flips`` at every corner: codes 25, 37 and 43 at typical,
-       slow and fast (-7, +5, +11 from the reset code), ``lead`` 0 at each and 1 at its neighbour. The model's path delays
-       come with the model (not built yet).
+       slow and fast (-7, +5, +11 from the reset code), ``lead`` 0 at each and 1 at its neighbour. The
+       ``model`` bench's lock run still takes the divider delays of a typical run (fb 460 ps,
+       fbq 596 ps) as typed-in values; taking them from the divider bench at the corner is open.
    * - R3
      - A lock detector built on ``lead`` never asserts in a noiseless run and can assert while
        the loop slips.
      - high
      - Lock is the ``fbq`` count within 1 of 256 and no ``lock_window`` hit for 256 cycles.
        ``lead`` serves trim only.
-     - ``lock_window`` cell and ``pfd`` bench (``window_early_ps``, ``window_late_ps``). The
-       logic bench with ±3 % pump mismatch and a slipping case comes with the logic (not built
-       yet).
+     - ``lock_window`` cell and ``pfd`` bench (``window_early_ps``, ``window_late_ps``).
+       ``logic`` bench (``failures``, SystemVerilog loop model at typical figures): with the pump
+       3 % strong, matched and 3 % weak the loop locks in 22.83 us from the enable write, and a
+       loop that slips after lock drops ``locked`` within 0.05 us and sets the lost bit.
    * - R4
      - A whole trim step of quantisation plus sampler, pump and leakage terms exceeds the
        10 ps static-error limit, and the spur misses -40 dBc at β above 0.25.
@@ -68,8 +71,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - Lock count beside the trim, shorter bias settle and acquisition, end band counted only
        when the search ends there.
-     - Not built yet: logic bench end-band case and ``model.lock_time_us`` come with the logic
-       and the model.
+     - ``model`` bench ``lock_time_us``: 25.69, 25.69 and 25.70 us from reset release at
+       typical, slow and fast, enable write included. ``logic`` bench end-band case: 28.08 us
+       after the enable write with the fourth count window, which would be 29.8 us from reset
+       with the model's 1.75 us enable write.
    * - R7
      - A 400 ns in-lock run cannot settle with injection on, and a bench at another step moves
        the tank by 0.13 %.
@@ -88,7 +93,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - Icp from a fixed fraction of VDD across an ``rsil`` matched to the filter resistor, and a
        pump table from Kvco simulated at 8.0 GHz in each band.
      - ``cp`` bench ``icp_r_v`` and ``vco`` bench ``kvco_bN_mhz_per_v`` at every corner.
-       ``model.bandwidth_mhz`` comes with the model (not built yet).
+       ``model`` bench with the logic's per-band pump table: 3.23, 3.34 and 3.36 MHz and 57.1,
+       51.9 and 56.0 degrees at typical, slow and fast. A table computed from each corner's own
+       Kvco rounded slow down to code 0 and 1.94 MHz.
    * - R9
      - A 7.4 to 8.6 GHz tuning target leaves no margin for a ±10 % tank capacitance shift.
      - medium
@@ -98,21 +105,26 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - A stopped ``fbq`` or reference hangs the sequencer or freezes ``locked``.
      - medium
      - Time-outs in the ``clk`` domain and an ``fbq``-clocked watchdog.
-     - Not built yet: logic bench cases come with the logic.
+     - ``logic`` bench: with ``fbq`` held from reset, calibration fails after 0.70 us with a
+       count of 0; with the reference stopped while locked, ``locked`` falls within 73 ns
+       through the ``fbq``-clocked watchdog.
    * - R11
      - A model whose state is the total phase loses all accuracy by 30 µs under relative
        tolerance.
      - medium
      - The model's state is the excess phase against 2π·32·fref·t.
-     - Not built yet: comes with the model.
+     - ``tests/test_model_oscillator.py``: the behavioural oscillator free-running at a fixed
+       vctrl for 30 us at reltol 1e-4 holds its frequency within about 1e-8 of the fit.
    * - R12
      - A metastable ``lead`` reaches the logic near its clock edge, and a code written on a
        logic edge changes while a reference edge is inside the delay line.
      - medium
      - Two-flop synchronisers on ``lead``, ``early`` and ``late``, and trim codes retimed in the
        analog on the falling edge of the shaped reference.
-     - ``delay`` bench ``code_glitches`` (a code change at the worst instant). The
-       synchronisers come with the logic (not built yet).
+     - ``delay`` bench ``code_glitches`` (a code change at the worst instant). ``logic``
+       bench case ``lead_near_edge``: ``lead`` changing within 50 ps of the clock edge, 5 % of
+       its decisions flipped, still locks (1.4 ps). A single-sample vote in place of the
+       16-sample one, run on a patched copy, failed that case.
    * - S1
      - Trim is frozen after lock. Heating the die or moving the supply after trim shifts the
        injection and divider delays together, so the static error grows to about 15 ps and the
@@ -120,8 +132,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - While locked, the logic periodically holds the pump and skips injection for a few cycles,
        then steps the trim one code by the ``lead`` sign.
-     - Not built yet: the periodic retrim comes with the logic, and a model case that changes
-       temperature and supply after lock comes with the model.
+     - ``logic`` bench case ``temperature_ramp`` (SystemVerilog loop model): injection delay
+       +10 ps, pump offset +0.4 fC and -30 MHz over 150 us after lock, held within 4.25 ps by
+       the retrim; with the retrim off (patched copy) it reached 11.8 ps. The same case on the
+       ngspice model is not built yet and stands in the pending list.
    * - S2
      - A band chosen at -40 C with 8.0 GHz between two bands can leave under 20 MHz of tuning
        range, so heating to 125 C without a restart pushes vctrl out of the pump's window.
@@ -135,8 +149,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - The lock bench reports the static-error drift over the last 100 ns and holds it to
        0.05 ps in a row of its own.
-     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row: 0.13, 1.67 and 0.045 ps
-       at typical, slow and fast.
+     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row: 0.032, 1.36 and
+       0.052 ps at typical, slow and fast (CI's ``signoff run`` of the commit that locked the loop
+       at typical, schematic), so the row is met at typical only.
    * - R13
      - The static error follows the pump's balance offset, which the delay trim cannot see, so
        the pump pulls the oscillator off the pulse by about 20 ps.
@@ -205,9 +220,22 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - The retrim in lock turns injection off and trips the lock window.
      - high
      - The balance step keeps injection on, and the window is ignored after a delay step.
-     - Not built yet: comes with the logic.
+     - ``logic`` bench case ``temperature_ramp``: the retrim's delay steps (injection off,
+       window ignored until 1 us after it returns) never dropped ``locked``.
    * - R23
      - Balance steps are read in the loop's overshoot.
      - medium
      - Each step waits in proportion to its size, all durations in 8 ns cycles.
-     - Not built yet: comes with the logic and the model.
+     - ``model`` bench ``balance_residual_ps``: -0.46, -1.84 and 0.93 ps at typical, slow and
+       fast. With the plan's 0.5 us acquisition the model's first balance step at typical was
+       read while the loop still moved after a band search that ended far from the band's
+       8.0 GHz point, and the search ended 7.6 ps off; acquisition is now 1.5 us.
+   * - R24
+     - The balance trim puts the loop where ``lead`` flips, 21 to 40 ps from zero phase error at
+       the PFD, while the lock window is centred on zero with edges near ±22 to ±42 ps, so the
+       settled transistor loop sits 1.5 to 3 ps inside the late edge.
+     - high
+     - Not fixed yet: the window is to be centred on the sign flop's decision point, with edges
+       of 12 to 18 ps about it.
+     - ``pfd`` bench ``sign_offset_ps``, ``window_late_ps`` and ``window_early_ps`` against the
+       project's window rows, which stand in the pending list with the finding.

@@ -25,6 +25,11 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
+The pfd bench's balance rows and the lock bench's CPU come from CI's `signoff run` on a clean
+clone of the commit that locked the loop at typical, whose lock figures equal the `signoff sim`
+runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
+parameters come from block benches run on the schematic at the same corner, and the logic row
+from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
 
 | row | limit | typical | slow | fast | bench |
@@ -35,13 +40,22 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.44 | 2.13 | 2.42 | cp |
+| pump balance less `lead` flip, balance code 0 (ps) | | -18.9 | -27.4 | -11.8 | pfd |
+| the same, 10 mismatch samples at typical (ps) | | -30.95 to -11.73, mean -20.3, sigma 6.5 | | | pfd |
+| balance residual at the searched code (ps) | -1.5 to 1.5 | 0.03 | 0.35 | 0.06 | pfd |
+| the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.50 | | | pfd |
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (1.36 ps moved at the fourth check) | 0 (0.052 ps) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
 | static phase error after trim (ps) | at most 10 | 4.52 | 47.3, not met | 33.1, not met | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -15.0, not met | -16.8, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.47 | 8.80 | 16.6 | lock |
-| bandwidth, phase margin, jitter, lock time | | not built | | | model |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 20, 27, 32, 17 (97) | 19, 26, 33, 14 (92) | 21, 16, 31, 23 (92) | lock |
+| loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
+| phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
+| lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 1.5 at slow | not built | | | model |
+| logic bench failures, reset test unknowns | 0, 0 | 0, 0 (one run, no corner) | | | logic |
 
 The pump's typical mismatch figure is with the balance trim at code 0. Its slow and fast sample
 figures come from runs before the trim was added.
@@ -76,11 +90,21 @@ tank slips by a lock point within ten cycles. The reasons are listed in `signoff
 the notes under `doc/failures/`. Each lock run took 80 to 85 minutes of wall time with the three
 corners side by side on 8 cores, over the plan's 30 CPU minutes a corner.
 
+The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
+pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop
+model: the pump loop's gain through the kit's filter in an `.ac` run, and a transient from reset
+with the RTL in Verilator through `d_cosim`, a Verilog-A oscillator with every band's tuning, and
+behavioural PFD, pump and samplers. The logic picks the pump code from its per-band table, the
+same at every corner. Its lock run still takes β, the landing offset and the divider delays as
+typed-in typical values. The control logic, its registers and its bench are described in
+`doc/control_logic.md`; its bench closes the loop around a SystemVerilog model at typical figures
+and passed all twelve cases.
+
 ## Using it
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-OpenVAF (for the behavioural oscillator of the lock bench's settling run), and Python 3 with
-NumPy. `signoff` is the sign-off tool of this project: only a run whose last line is
+OpenVAF (for the behavioural oscillators), Verilator 5 (the logic bench and the model's
+`d_cosim` of the logic), Icarus Verilog 13 (the reset test), and Python 3 with NumPy. `signoff` is the sign-off tool of this project: only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in
 `signoff/pending`.
 
@@ -103,7 +127,8 @@ minutes a corner.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the loop top `canlock.sp` |
 | `benches/` | ngspice benches and their Python measurement code |
-| `model/` | the behavioural oscillator and dividers (Verilog-A) of the lock bench's settling run |
+| `rtl/` | the control logic `canlock_control` (SystemVerilog), one module a file |
+| `model/` | the behavioural oscillators and dividers (Verilog-A) and the logic's `d_cosim` wrapper |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `doc/` | datasheet, design review, loop budget and notes on design failures |

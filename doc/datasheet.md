@@ -8,9 +8,10 @@ a 6-bit trim sets the injection delay so that each pulse lands on a zero crossin
 Every figure here comes from a `signoff sim` run of the named bench on the schematic (hand-written
 SPICE with junction areas and estimated wire loads, no extracted layout). Corners are typical (tt,
 1.2 V, 25 C, coil Q 11), slow (ss, 1.14 V, 125 C, coil Q 10) and fast (ff, 1.26 V, -40 C, coil Q 12).
-The behavioural loop model, the control logic and the VCO core layout are not built yet, so
-bandwidth, phase margin, jitter and lock time have no figures; the lock bench's settling run uses
-a behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corner.
+Bandwidth, phase margin and lock time come from the behavioural loop model (`model` bench), whose
+parameters come from block benches run on the schematic at the same corner. The noise budget
+(jitter) and the VCO core layout are not built yet. The lock bench's settling run uses a
+behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corner.
 
 ## Operating conditions
 
@@ -90,6 +91,53 @@ settling run moves by 2.9 to 1.4 ps a check, and the transistor run started from
 47.3 ps off. At fast the settling run moves 0.105 ps in each of its first three checks and
 0.052 ps in the fourth, and the whole transistor tank drifts from the pulses and slips by one
 lock point within ten cycles, as in the previous commit's runs.
+
+## Loop model (model bench)
+
+The whole loop is modelled in ngspice at each corner. The oscillator is a Verilog-A module
+(`model/loop_oscillator.va`) whose state is its excess phase against 32 times the reference, with
+each band's tuning fitted to the vco bench. The PFD, sign flop and window samplers are XSPICE
+digital parts with their delays set, the pump is a behavioural current with its offset at code 0
+and its balance unit from the pfd bench's pieces, and the filter is the kit's own `loop_filter`.
+The control logic runs in Verilator through `d_cosim`. The pump loop's gain (injection off) comes
+from an `.ac` run of the filter at the band that reaches 8.0 GHz, with the code that the logic's
+table gives that band. Figures from one `signoff sim signoff/canlock.toml model --corner CORNER`
+run at each corner (model, blocks measured on the schematic).
+
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| band at 8.0 GHz, Kvco there (MHz/V) | 4, 722 | 4, 853 | 4, 670 | |
+| pump code from the table, its current (uA) | 1, 100.5 | 1, 65.2 | 1, 152.3 | |
+| unity-gain frequency (MHz) | 3.23 | 3.34 | 3.36 | 2 to 4 |
+| phase margin (deg) | 57.1 | 51.9 | 56.0 | at least 50 |
+| lock time from reset release, enable write included (us) | 25.69 | 25.69 | 25.70 | at most 30 |
+| band, trim and balance codes at lock | 3, 39, 14 | 4, 30, 16 | 4, 24, 9 | |
+| balance residual the model's search leaves (ps) | -0.46 | -1.84 | 0.93 | |
+
+The lock time is nearly the same at every corner because every wait in the logic is a fixed
+count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
+256 than band 4's (258.9). The model's lock run takes β = 0.2, a landing offset of 0 and the
+divider delays of a typical run (fb 460 ps, fbq 596 ps) as typed-in values, not from the pulse
+and divider benches at the corner. Its sign flop decides at zero phase error, while the transistor
+flop decides 21 to 40 ps late (pfd bench), so the model does not show the lock window's offset
+from the loop's operating point (listed in `signoff/pending`).
+
+## Control logic (logic bench)
+
+`canlock_control` runs at 125 MHz and holds the sequencer, band search, both trims, lock and
+loss detection, two watchdogs and the register block on SPI. Its sequence, registers and
+clock-domain crossings are in `doc/control_logic.md`. Its bench (`logic`, Verilator) closes the
+loop around a SystemVerilog loop model at typical figures and judged twelve cases, and the Icarus
+reset test checked every output at 4,463 clock edges after reset release. One run of
+`signoff sim signoff/canlock.toml logic` printed `failures = 0` and `reset_unknowns = 0`.
+
+| case | result |
+|---|---|
+| normal lock, pump mismatch +3 %, 0, -3 % | locked 23.86 us after the enable write, static error 1.3 to 2.3 ps |
+| 8.0 GHz between bands 0 and 1 | locked 28.08 us after the enable write (fourth count window) |
+| slipping loop, `fbq` held from reset, band range short of 8.0 GHz | lost or calibration failed, as required |
+| reference stopped while locked | `locked` fell within 89 ns |
+| temperature and supply ramp after lock | held by the retrim within 4.25 ps |
 
 ## Oscillator (vco bench)
 
