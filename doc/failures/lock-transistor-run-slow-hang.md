@@ -22,4 +22,5 @@ and by source stepping at slow. At fast its default transient converged in one t
 with "timestep too small" within minutes in the lock runs of this fix, where the held start then
 converged by source stepping. The filter-held start is the fallback; it is the one that hung at slow, so a
 hang there is still possible if the free start ever fails at slow. The lock bench's time-out is
-105 minutes, so such a hang ends the bench, not CI.
+125 minutes (raised from 105 when the model and logic benches began to run beside it in CI and
+share its cores), so such a hang ends the bench, not CI.
