@@ -25,9 +25,10 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
-The pfd bench's balance rows and the lock bench's CPU come from CI's `signoff run` on a clean
-clone of the commit that locked the loop at typical, whose lock figures equal the `signoff sim`
-runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
+The pfd bench's balance rows come from CI's `signoff run` on a clean clone of the commit that
+locked the loop at typical, and the lock bench's CPU from the same run of the commit that added
+the model and logic benches; the lock figures of both runs equal the `signoff sim` runs to the
+printed digits. The model rows come from the behavioural loop (`model` bench), whose
 parameters come from block benches run on the schematic at the same corner, and the logic row
 from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -50,7 +51,7 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | static phase error after trim (ps) | at most 10 | 4.52 | 47.3, not met | 33.1, not met | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -15.0, not met | -16.8, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.47 | 8.80 | 16.6 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 20, 27, 32, 17 (97) | 19, 26, 33, 14 (92) | 21, 16, 31, 23 (92) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 17, 22, 25, 15 (78) | 16, 21, 24, 11 (73) | 17, 13, 25, 19 (74) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -118,8 +119,8 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
 over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner,
 and signoff starts it after the vco, delay, pulse and cp benches: `.ci/run` on a clean clone of
-the commit that locked the loop at typical took 6837 s on 8 cores, the lock bench 92 to 97 CPU
-minutes a corner.
+the commit that added the model and logic benches took 6086 s on 8 cores, of which the three
+planted faults took 911 s and the lock bench 73 to 78 CPU minutes a corner.
 
 ## Layout of the project
 
