@@ -192,10 +192,6 @@ def pulse_shape(loop, points=8001):
     return time, loop["vlow"] + (loop["vpeak"] - loop["vlow"]) * bump
 
 
-def pulse_middle(loop):
-    return loop["line_s"]
-
-
 def lock_deck(loop, vdd, library):
     """The whole behavioural loop from reset: reference, logic clock, control logic through
     d_cosim, PFD, sign flop, window samplers, pump, the kit's filter and the oscillator."""
@@ -371,8 +367,7 @@ def pump_balance(corner, vctrl, code):
     import pfd
     _, charge = pfd.probe_run(corner, vctrl=round(vctrl, 4), icp=code)
     currents = pfd.trim_currents(corner, vctrl=round(vctrl, 4), icp=code)
-    return {"charge_c": float(charge), "unit_a": float(np.mean(np.diff(currents))),
-            "code0_a": float(currents[len(currents) // 2])}
+    return {"charge_c": float(charge), "unit_a": float(np.mean(np.diff(currents)))}
 
 
 def band_fits(curves, vmid):
@@ -476,7 +471,7 @@ def loop_parameters(corner, found, curves):
         "band_expected": expected,
     }
     time, level = pulse_shape(loop)
-    loop["kinj"], loop["gamma"] = presets.injection_fit(time, level, pulse_middle(loop), BETA,
+    loop["kinj"], loop["gamma"] = presets.injection_fit(time, level, loop["line_s"], BETA,
                                                         LANDING, loop["vt"])
     return loop
 
