@@ -25,12 +25,6 @@ OSCILLATOR = "model/loop_oscillator.va"
 WRAPPER = "model/control_cosim.v"
 RTL = "rtl"
 
-# PUMP CODE BY BAND
-# The logic's reset table, which bring-up writes again. A chip does not know its corner, so the
-# table holds one code a band for every corner: presets.icp_code of the vco bench's Kvco at
-# 8.0 GHz at typical (469 MHz/V in band 3, 722 in band 4), and the end codes beyond.
-ICP_TABLE = (3, 3, 3, 2, 1, 0, 0, 0)
-
 # AC SWEEP OF THE FILTER
 SWEEP_START = 1e4
 SWEEP_STOP = 1e9
@@ -396,7 +390,7 @@ def measure(corner, lock=True):
     found = stage.wait()
 
     band, vctrl, kvco = found["tuning"]
-    code = ICP_TABLE[band]
+    code = presets.ICP_TABLE[band]
     icp = found["icp"][code]
     freq, impedance = found["filter"]
     gain = open_loop(freq, impedance, icp, kvco)
@@ -450,7 +444,7 @@ def loop_parameters(corner, found, curves):
     vdd = corner.vdd
     vmid = vdd / 2
     bands, misfit = band_fits(curves, vmid)
-    table = list(ICP_TABLE)
+    table = list(presets.ICP_TABLE)
     delays = found["delays"]
     width = float(delays["width_ps"][0]) * 1e-12
     balance = found["balance"]

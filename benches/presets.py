@@ -20,6 +20,13 @@ HALF_PERIOD = 0.5 / F_OSC
 SOFTNESS = 0.025        # knee of the injection pair's conduction, V
 LOCAL = 3               # codes swept on each side of the predicted sign change
 
+# PUMP CODE BY BAND
+# The logic's reset table, which bring-up writes again. A chip does not know its corner, so the
+# table holds one code a band for every corner: icp_code of the vco bench's Kvco at 8.0 GHz at
+# typical (469 MHz/V in band 3, 722 in band 4), and the end codes beyond. The lock and model
+# benches both take the code from it.
+ICP_TABLE = (3, 3, 3, 2, 1, 0, 0, 0)
+
 
 def icp_code(kvco_mhz_per_v):
     """Pump code that holds Icp times Kvco at the plan's 100 uA times 600 MHz/V."""
@@ -214,7 +221,7 @@ def gather(corner):
 
     shape = {}
     band, vctrl, kvco = found["tuning"]
-    code = icp_code(kvco / 1e6)
+    code = ICP_TABLE[band]
     second = [task("pulse", lambda: pulse.measure(corner, found["tuning"], shape)),
               task("balance", lambda: pfd.balance(corner, vctrl=round(vctrl, 4), icp=code)),
               task("icp", lambda: pump_current(corner, code))]
