@@ -1,0 +1,15 @@
+# CI over its time-out
+
+`.ci/run` on a clean clone of the commit that added the model and logic benches took 6086 s on
+8 cores here, and on the machine that records CI it did not finish within its 7200 s. The lock
+bench is the longest chain: about 66 minutes of wall time at a corner when its three corners run
+side by side with little else (the `signoff sim` run of the typical corner in this stop: blocks
+8 minutes, trim run 7, three balance runs 10, settling run 25.5, transistor run 15), but 80 to 85
+minutes inside `signoff run`, where the model bench (three corners, three ngspice processes each),
+the block benches and their mismatch samples share the cores with it for its first half. The
+planted faults then add about 15 minutes after the rows.
+
+Fix: every command bench but the lock bench runs at nice 10, so the lock runs keep their cores and
+the shorter benches take what is left. The lock bench itself is unchanged: the tries to make its
+settling runs cheaper are in the note on the settling run's step. CI stays well over the 30
+minutes it aims at until the settling run's cost falls.
