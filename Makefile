@@ -17,8 +17,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# -j 26: every run up to the lock bench's starts at once (see signoff/canlock.toml, WHOLE LOOP)
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 26 $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

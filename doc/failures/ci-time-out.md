@@ -9,7 +9,14 @@ minutes inside `signoff run`, where the model bench (three corners, three ngspic
 the block benches and their mismatch samples share the cores with it for its first half. The
 planted faults then add about 15 minutes after the rows.
 
-Fix: every command bench but the lock bench runs at nice 10, so the lock runs keep their cores and
-the shorter benches take what is left. The lock bench itself is unchanged: the tries to make its
+`signoff run` starts at most as many runs as it is given cores, in the order of the rows, and 22
+runs of the vco, delay, pulse and cp rows (the cp bench's ten mismatch samples among them) come
+before the lock bench's: in a CI run of this stop on 8 cores the lock runs started 620 s in.
+
+Fix: the Makefile gives `signoff run -j 26`, so every run up to the lock bench's starts at once,
+and every command bench but the lock bench runs at nice 10 (with 60 minutes where the default is
+30, since they start together and yield), so the lock runs keep their cores and the shorter
+benches share what is left. In the CI run with nice 10 alone, the lock runs took 24 to 32 minutes
+to reach their settling runs, against 25 minutes for the `signoff sim` run of the typical corner. The lock bench itself is unchanged: the tries to make its
 settling runs cheaper are in the note on the settling run's step. CI stays well over the 30
 minutes it aims at until the settling run's cost falls.
