@@ -58,7 +58,7 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - ``lock`` bench: both runs use the code one whole step past the ``lead`` sign change, and
        the transistor run prints ``static_error_ps`` and ``spur_dbc``: 4.52 ps and -44.4 dBc at
        typical where its own loop settles (signoff sim run of the lock bench, schematic), so the
-       fix is shown at typical; 47.3 ps and 33.1 ps at slow and fast, where the loop does not
+       fix is shown at typical; 26.6 ps and 33.1 ps at slow and fast, where the loop does not
        lock yet.
    * - R5
      - A 55 ps pulse makes β vary about 5:1 over corners.
@@ -95,7 +95,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - ``cp`` bench ``icp_r_v`` and ``vco`` bench ``kvco_bN_mhz_per_v`` at every corner.
        ``model`` bench with the logic's per-band pump table: 3.23, 3.34 and 3.36 MHz and 57.1,
        51.9 and 56.0 degrees at typical, slow and fast. A table computed from each corner's own
-       Kvco rounded slow down to code 0 and 1.94 MHz.
+       Kvco rounded slow down to code 0 and 1.94 MHz. The ``lock`` bench takes the same table
+       (code 1 at every corner in band 4).
    * - R9
      - A 7.4 to 8.6 GHz tuning target leaves no margin for a ±10 % tank capacitance shift.
      - medium
@@ -149,9 +150,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - high
      - The lock bench reports the static-error drift over the last 100 ns and holds it to
        0.05 ps in a row of its own.
-     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row: 0.032, 1.36 and
-       0.052 ps at typical, slow and fast (CI's ``signoff run`` of the commit that locked the loop
-       at typical, schematic), so the row is met at typical only.
+     - ``lock`` bench ``drift_ps`` against the project's ``lock_drift`` row: 0.032, 1.07 and
+       0.052 ps at typical, slow and fast (CI's ``signoff run`` of the commit that started every
+       run up to the lock bench's at once, schematic; slow with the table's pump code), so the row
+       is met at typical only.
    * - R13
      - The static error follows the pump's balance offset, which the delay trim cannot see, so
        the pump pulls the oscillator off the pulse by about 20 ps.

@@ -46,11 +46,11 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | balance residual at the searched code (ps) | -1.5 to 1.5 | 0.03 | 0.35 | 0.06 | pfd |
 | the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.50 | | | pfd |
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (1.36 ps moved at the fourth check) | 0 (0.052 ps) | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (1.07 ps moved at the fourth check) | 0 (0.052 ps) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
-| static phase error after trim (ps) | at most 10 | 4.52 | 47.3, not met | 33.1, not met | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -15.0, not met | -16.8, not met | lock |
-| power in the transistor run (mW) | at most 35 | 12.47 | 8.80 | 16.6 | lock |
+| static phase error after trim (ps) | at most 10 | 4.52 | 26.6, not met | 33.1, not met | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -19.2, not met | -16.8, not met | lock |
+| power in the transistor run (mW) | at most 35 | 12.47 | 8.85 | 16.6 | lock |
 | lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 17, 22, 25, 15 (78) | 16, 21, 24, 11 (73) | 17, 13, 25, 19 (74) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
@@ -84,8 +84,10 @@ moved in its fourth 100 ns), and the transistor run counts right, corrects, and 
 from the pulse with a -44.4 dBc spur. Enabling the pump puts about 3.4 fC into the filter, which
 the type-I loop removes on a time constant near 1 us; the settling run now starts lower by the
 kick read in the balance run, which brought the settling from the eighth check to the fourth at
-typical. At slow the settling run still moves 1.4 ps in its fourth check, and the transistor run
-started from it settles 47.3 ps off and its correction is judged wrong. At fast the
+typical. At slow, with the pump code now taken from the logic's per-band table (code 1 in band
+4, as at the other corners, where the corner's own Kvco had given code 0), the settling run still
+moves 1.07 ps in its fourth check, and the transistor run started from it settles 26.6 ps off
+(47.3 ps with code 0) and its correction is judged wrong. At fast the
 settling run moves 0.052 ps in its fourth check, just over the limit, and the whole transistor
 tank slips by a lock point within ten cycles. The reasons are listed in `signoff/pending` and in
 the notes under `doc/failures/`. Each lock run took 80 to 85 minutes of wall time with the three

@@ -31,20 +31,20 @@ each row names the run that made it.
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
-| band, pump code | block benches | 4, 1 | 4, 0 | 4, 1 | |
+| band, pump code (the logic's per-band table) | block benches | 4, 1 | 4, 1 | 4, 1 | |
 | delay code kept, correction from reset code 32 | settling (trim) | 25, -7 | 37, +5 | 43, +11 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
-| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -43, -90, -81 | -58, -120, -103 | -27, -52, -52 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | -0.025 | +0.039 | within half a unit (0.040, 0.014, 0.061) |
+| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -43, -90, -81 | -64, -120, -106 | -27, -52, -52 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | -0.032 | +0.039 | within half a unit (0.040, 0.026, 0.061) |
 | kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.43 | 2.30 | 3.88 | |
 | settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 0 | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.032 | 1.36 | 0.052 | 0.05 |
+| static error moved in the last 100 ns (ps) | settling | 0.032 | 1.07 | 0.052 | 0.05 |
 | static error in the settling run (ps) | settling | 6.98 | 4.82 | 9.94 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| static error where its own loop settles (ps) | transistor | 4.52 | 47.3 | 33.1 | at most 10 |
-| reference spur (dBc) | transistor | -44.4 | -15.0 | -16.8 | at most -40 |
-| supply power (mW) | transistor | 12.47 | 8.80 | 16.65 | at most 35 |
+| static error where its own loop settles (ps) | transistor | 4.52 | 26.6 | 33.1 | at most 10 |
+| reference spur (dBc) | transistor | -44.4 | -19.2 | -16.8 | at most -40 |
+| supply power (mW) | transistor | 12.47 | 8.85 | 16.65 | at most 35 |
 | locked | both | 1 | 0 | 0 | 1 |
 | wall time of the bench, three corners side by side (min) | all | 85 | 83 | 80 | |
 
@@ -87,8 +87,10 @@ the filter held after the free start failed.
 At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump
 is enabled; without the lowered start it needed eight. The transistor run counts right and
 corrects, and its loop settles 4.52 ps from the pulse, where the spur is -44.4 dBc. At slow the
-settling run moves by 2.9 to 1.4 ps a check, and the transistor run started from it settles
-47.3 ps off. At fast the settling run moves 0.105 ps in each of its first three checks and
+settling run moves by 1.6, 2.6, 1.5 and 1.1 ps in its four checks, and the transistor run started
+from it settles 26.6 ps off (tank 12.8 ps, pump 13.8 ps) with the wrong sign of correction. At
+slow the balance search spent its three runs with the net charge (-0.032 fC) still beyond half a
+unit (0.026 fC); a fourth run would have taken code -105. At fast the settling run moves 0.105 ps in each of its first three checks and
 0.052 ps in the fourth, and the whole transistor tank drifts from the pulses and slips by one
 lock point within ten cycles, as in the previous commit's runs.
 

@@ -14,8 +14,9 @@ runs of the vco, delay, pulse and cp rows (the cp bench's ten mismatch samples a
 before the lock bench's: in a CI run of this stop on 8 cores the lock runs started 620 s in.
 
 Fix: the Makefile gives `signoff run -j 26`, so every run up to the lock bench's starts at once,
-and every command bench but the lock bench runs at nice 10 (with 60 minutes where the default is
-30, since they start together and yield), so the lock runs keep their cores and the shorter
+and every command bench but the lock bench runs at nice 10 (with 120 minutes where the default is
+30, since they start together and yield: in the first such CI run each had 0.15 to 0.2 of a
+core for the first half hour), so the lock runs keep their cores and the shorter
 benches share what is left. In the CI run with nice 10 alone, the lock runs took 24 to 32 minutes
 to reach their settling runs, against 25 minutes for the `signoff sim` run of the typical corner. The lock bench itself is unchanged: the tries to make its
 settling runs cheaper are in the note on the settling run's step. CI stays well over the 30
