@@ -85,8 +85,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - ``lock`` bench: ``settle_ns``, ``drift_ps`` (the settling run's last 100 ns) and
        ``cpu_s`` with its parts at every corner. With its start lowered by the pump's enable kick
        the settling run settles at its fourth check at typical (0.032 ps) and not at slow
-       (1.36 ps) or fast (0.052 ps); the bench takes 80 to 85 minutes of wall time a corner with
-       the three corners side by side.
+       (1.07 ps) or fast (0.052 ps); the bench took 75 to 81 minutes of wall time a corner in CI's
+       ``signoff run`` of the commit that gave the benches beside it 120 minutes.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium

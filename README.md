@@ -26,9 +26,9 @@ bias -> VCO, divider and pump currents, vmid
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
 The pfd bench's balance rows come from CI's `signoff run` on a clean clone of the commit that
-locked the loop at typical, and the lock bench's CPU from the same run of the commit that added
-the model and logic benches; the lock figures of both runs equal the `signoff sim` runs to the
-printed digits. The model rows come from the behavioural loop (`model` bench), whose
+locked the loop at typical, and the lock bench's CPU from CI's run of the commit that gave the
+benches that yield to the lock runs 120 minutes; the lock figures of those runs equal the
+`signoff sim` runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
 parameters come from block benches run on the schematic at the same corner, and the logic row
 from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -51,7 +51,7 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | static phase error after trim (ps) | at most 10 | 4.52 | 26.6, not met | 33.1, not met | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -19.2, not met | -16.8, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.47 | 8.85 | 16.6 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 17, 22, 25, 15 (78) | 16, 21, 24, 11 (73) | 17, 13, 25, 19 (74) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 18, 24, 27, 16 (85) | 18, 24, 26, 12 (80) | 19, 16, 26, 19 (80) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -77,7 +77,9 @@ schematic, and each names its run:
 
 The lock columns come from one `signoff sim signoff/canlock.toml lock --corner CORNER` run at
 each corner of the commit that lowered the settling run's start by the pump's enable kick, made
-with the three corners side by side; CI's `signoff run` runs the same bench.
+with the three corners side by side, and at slow of the commit that took the pump code from the
+logic's table; CI's `signoff run` of the commit that gave the benches beside the lock bench 120
+minutes gave the same figures.
 
 The loop locks at typical: the settling run settles 399 ns after the pump is enabled (0.032 ps
 moved in its fourth 100 ns), and the transistor run counts right, corrects, and settles 4.5 ps
@@ -90,8 +92,9 @@ moves 1.07 ps in its fourth check, and the transistor run started from it settle
 (47.3 ps with code 0) and its correction is judged wrong. At fast the
 settling run moves 0.052 ps in its fourth check, just over the limit, and the whole transistor
 tank slips by a lock point within ten cycles. The reasons are listed in `signoff/pending` and in
-the notes under `doc/failures/`. Each lock run took 80 to 85 minutes of wall time with the three
-corners side by side on 8 cores, over the plan's 30 CPU minutes a corner.
+the notes under `doc/failures/`. In CI's run of the commit that gave the yielding benches 120
+minutes, the lock runs took 75 to 81 minutes of wall time, side by side with the other benches
+on 8 cores, over the plan's 30 CPU minutes a corner.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop
@@ -119,10 +122,12 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 | `make corners` | the lock bench at every corner, one after the other |
 
 On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
-over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner,
-and signoff starts it after the vco, delay, pulse and cp benches: `.ci/run` on a clean clone of
-the commit that added the model and logic benches took 6086 s on 8 cores, of which the three
-planted faults took 911 s and the lock bench 73 to 78 CPU minutes a corner.
+over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner.
+`make test` gives `signoff run -j 26`, so every run up to the lock bench's starts at once, and
+the other command benches run at nice 10, so the lock runs keep their cores (see
+`doc/failures/ci-time-out.md`). `.ci/run` on a clean clone of the commit that gave those benches
+120 minutes took 5534 s on 8 cores (the rows 4917 s, the three planted faults 590 s), against
+6086 s for the commit that added the model and logic benches, before this scheduling.
 
 ## Layout of the project
 

@@ -46,7 +46,7 @@ each row names the run that made it.
 | reference spur (dBc) | transistor | -44.4 | -19.2 | -16.8 | at most -40 |
 | supply power (mW) | transistor | 12.47 | 8.85 | 16.65 | at most 35 |
 | locked | both | 1 | 0 | 0 | 1 |
-| wall time of the bench, three corners side by side (min) | all | 85 | 83 | 80 | |
+| wall time of the bench in CI's `signoff run`, beside the other benches (min) | all | 81 | 77 | 75 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -79,9 +79,11 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The figures come from one `signoff sim` run of the lock bench at each corner, with the three
-corners side by side, on the commit that lowered the settling run's start by the pump's enable
-kick. At slow the transistor run found its operating point with the filter free, at fast with
+The typical and fast figures come from one `signoff sim` run of the lock bench at each corner,
+with the three corners side by side, on the commit that lowered the settling run's start by the
+pump's enable kick; the slow figures from a `signoff sim` run of the commit that took the pump
+code from the logic's table. CI's `signoff run` of the commit that gave the benches beside the
+lock bench 120 minutes gave the same figures at every corner, and the wall times. At slow the transistor run found its operating point with the filter free, at fast with
 the filter held after the free start failed.
 
 At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump

@@ -18,6 +18,13 @@ and every command bench but the lock bench runs at nice 10 (with 120 minutes whe
 30, since they start together and yield: in the first such CI run each had 0.15 to 0.2 of a
 core for the first half hour), so the lock runs keep their cores and the shorter
 benches share what is left. In the CI run with nice 10 alone, the lock runs took 24 to 32 minutes
-to reach their settling runs, against 25 minutes for the `signoff sim` run of the typical corner. The lock bench itself is unchanged: the tries to make its
+to reach their settling runs, against 25 minutes for the `signoff sim` run of the typical corner.
+
+Result: `.ci/run` on a clean clone of the commit with both settings took 5534 s (rows 4917 s,
+faults 590 s), against 6086 s before. The lock runs started 27 s in but still took 75 to 81
+minutes, and 80 to 85 CPU minutes a corner against 73 to 78 before: with about 28 processes on 8
+cores for the first hour, each ran slower in CPU time, the lock runs too, though they kept their
+cores. The other benches were all done 60 minutes in. The gain is about 9 %; the cost of the
+lock bench itself is what holds CI over its aim. The lock bench itself is unchanged: the tries to make its
 settling runs cheaper are in the note on the settling run's step. CI stays well over the 30
 minutes it aims at until the settling run's cost falls.
