@@ -25,6 +25,7 @@ faults 590 s), against 6086 s before. The lock runs started 27 s in but still to
 minutes, and 80 to 85 CPU minutes a corner against 73 to 78 before: with about 28 processes on 8
 cores for the first hour, each ran slower in CPU time, the lock runs too, though they kept their
 cores. The other benches were all done 60 minutes in. The gain is about 9 %; the cost of the
-lock bench itself is what holds CI over its aim. The lock bench itself is unchanged: the tries to make its
-settling runs cheaper are in the note on the settling run's step. CI stays well over the 30
-minutes it aims at until the settling run's cost falls.
+lock bench itself is what holds CI over its aim. The lock bench's runs and schedule are unchanged
+by this fix (this stop changed only its pump code at slow); the tries to make its settling runs
+cheaper are in the note on the settling run's step, and CI stays well over the 30 minutes it
+aims at until that cost falls.
