@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import presets  # noqa: E402
+import pulse  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -314,14 +315,6 @@ def lock_figures(table, loop, vdd):
 
 # BLOCK MEASUREMENTS
 
-# Used in the lock run where no block bench at the corner gives them: the pulse bench costs
-# about as much as the rest of this bench together.
-BETA = 0.2              # middle of the 0.15 to 0.25 target
-LANDING = 0.0           # lock point at the pulse middle
-CHAIN_FB = 460e-12      # tank crossing to fb, typical divider bench
-CHAIN_FBQ = 596e-12
-
-
 class Stage:
     """Block bench runs side by side, at most WORKERS ngspice processes at once."""
 
@@ -385,8 +378,10 @@ def measure(corner, lock=True):
     stage.add("icp", lambda: pump_currents(corner))
     if lock:
         import delay
+        import divider
         stage.add("control", lambda: build_control(corner.folder / "control"))
         stage.add("delays", lambda: delay.sweep(corner, codes=[0, 63], name="model_delay"))
+        stage.add("timing", lambda: divider.loop_timing(corner))
     found = stage.wait()
 
     band, vctrl, kvco = found["tuning"]
@@ -415,6 +410,7 @@ def measure(corner, lock=True):
                 stage.add(f"bands {part}", lambda part=part: curves.update(
                     vco.sweep(corner, "model_bands_" + "".join(map(str, part)), part)))
         stage.add("balance", lambda: pump_balance(corner, vctrl, code))
+        stage.add("pulse", lambda: pulse.measure(corner, found["tuning"]))
         found.update(stage.wait())
         loop = loop_parameters(corner, found, curves)
         figures.update(lock_run(corner, loop, found["control"]))
@@ -457,7 +453,7 @@ def loop_parameters(corner, found, curves):
         "sharpness": math.log(2) / (1 - math.cos(math.pi * FREF * width)),
         # the threshold only shapes the pull, whose size injection_fit sets from beta
         "vlow": 0.0, "vpeak": float(delays["peak_v"][0]), "vt": 0.75 * float(delays["peak_v"][0]),
-        "delay_fb": CHAIN_FB, "delay_fbq": CHAIN_FBQ, "slot": 0.0,
+        "delay_fb": found["timing"]["fb_s"], "delay_fbq": found["timing"]["fbq_s"], "slot": 0.0,
         "icp_a": icp, "icp_codes": table,
         "icp_table": [sum(table[4 * half + slot] << (2 * slot) for slot in range(4)) for half in (0, 1)],
         # the pump's net charge a cycle at zero phase error, as a steady current
@@ -465,8 +461,10 @@ def loop_parameters(corner, found, curves):
         "band_expected": expected,
     }
     time, level = pulse_shape(loop)
-    loop["kinj"], loop["gamma"] = presets.injection_fit(time, level, loop["line_s"], BETA,
-                                                        LANDING, loop["vt"])
+    loop["beta"] = found["pulse"]["beta"]
+    loop["landing_s"] = found["pulse"]["landing_ps"] * 1e-12
+    loop["kinj"], loop["gamma"] = presets.injection_fit(time, level, loop["line_s"], loop["beta"],
+                                                        loop["landing_s"], loop["vt"])
     return loop
 
 
@@ -479,7 +477,10 @@ def lock_run(corner, loop, library):
     for band, fit in loop["bands"].items():
         figures[f"count_b{band}"] = fit[0] * 1024 * CYCLE / (4 * RATIO)
     figures["tuning_misfit_mhz"] = loop["misfit_hz"] / 1e6
-    figures["beta_used"] = BETA
+    figures["beta_used"] = loop["beta"]
+    figures["landing_used_ps"] = loop["landing_s"] * 1e12
+    figures["chain_fb_ps"] = loop["delay_fb"] * 1e12
+    figures["chain_fbq_ps"] = loop["delay_fbq"] * 1e12
     figures["balance_unit_na"] = loop["unit_a"] * 1e9
     figures["balance_offset_na"] = loop["offset_a"] * 1e9
     figures["trim_step_ps"] = loop["step_s"] * 1e12

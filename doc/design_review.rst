@@ -38,8 +38,8 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - ``lock`` bench (settling run): ``trim_code``, ``trim_correction``, ``lead_at_code``,
        ``lead_at_neighbour`` and ``lead_flips`` at every corner: codes 25, 37 and 43 at typical,
        slow and fast (-7, +5, +11 from the reset code), ``lead`` 0 at each and 1 at its neighbour. The
-       ``model`` bench's lock run still takes the divider delays of a typical run (fb 460 ps,
-       fbq 596 ps) as typed-in values; taking them from the divider bench at the corner is open.
+       ``model`` bench's lock run takes the divider delays, β and the landing offset from the
+       divider and pulse benches at the same corner.
    * - R3
      - A lock detector built on ``lead`` never asserts in a noiseless run and can assert while
        the loop slips.

@@ -101,8 +101,8 @@ pump's offset and balance unit and the delay line's ends on the schematic, then 
 model: the pump loop's gain through the kit's filter in an `.ac` run, and a transient from reset
 with the RTL in Verilator through `d_cosim`, a Verilog-A oscillator with every band's tuning, and
 behavioural PFD, pump and samplers. The logic picks the pump code from its per-band table, the
-same at every corner. Its lock run still takes β, the landing offset and the divider delays as
-typed-in typical values. The control logic, its registers and its bench are described in
+same at every corner. Its lock run takes β, the landing offset and the divider delays from the
+pulse and divider benches at the same corner. The control logic, its registers and its bench are described in
 `doc/control_logic.md`; its bench closes the loop around a SystemVerilog model at typical figures
 and passed all twelve cases.
 

@@ -115,14 +115,15 @@ run at each corner (model, blocks measured on the schematic).
 | unity-gain frequency (MHz) | 3.23 | 3.34 | 3.36 | 2 to 4 |
 | phase margin (deg) | 57.1 | 51.9 | 56.0 | at least 50 |
 | lock time from reset release, enable write included (us) | 25.69 | 25.69 | 25.70 | at most 30 |
-| band, trim and balance codes at lock | 3, 39, 14 | 4, 30, 16 | 4, 24, 9 | |
+| β, landing offset (ps), from the pulse bench | 0.250, -7.25 | 0.133, -3.15 | 0.392, -9.41 | |
+| tank to fb and to fbq (ps), from the divider bench | 460, 596 | 632, 822 | 344, 445 | |
+| band, trim and balance codes at lock | 3, 41, 14 | 4, 35, 16 | 4, 24, 9 | |
 | balance residual the model's search leaves (ps) | -0.46 | -1.84 | 0.93 | |
 
 The lock time is nearly the same at every corner because every wait in the logic is a fixed
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
-256 than band 4's (258.9). The model's lock run takes β = 0.2, a landing offset of 0 and the
-divider delays of a typical run (fb 460 ps, fbq 596 ps) as typed-in values, not from the pulse
-and divider benches at the corner. Its sign flop decides at zero phase error, while the transistor
+256 than band 4's (258.9). The model's lock run takes β, the landing offset and the divider
+delays from the pulse and divider benches that the same script runs at the corner. Its sign flop decides at zero phase error, while the transistor
 flop decides 21 to 40 ps late (pfd bench), so the model does not show the lock window's offset
 from the loop's operating point (listed in `signoff/pending`).
 
