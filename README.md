@@ -102,9 +102,9 @@ model: the pump loop's gain through the kit's filter in an `.ac` run, and a tran
 with the RTL in Verilator through `d_cosim`, a Verilog-A oscillator with every band's tuning, and
 behavioural PFD, pump and samplers. The logic picks the pump code from its per-band table, the
 same at every corner. Its lock run takes β, the landing offset and the divider delays from the
-pulse and divider benches at the same corner. The control logic, its registers and its bench are described in
-`doc/control_logic.md`; its bench closes the loop around a SystemVerilog model at typical figures
-and passed all twelve cases.
+pulse and divider benches at the same corner. The control logic, its registers and its bench are
+described in `doc/control_logic.md`; its bench closes the loop around a SystemVerilog model at
+typical figures and passed all twelve cases.
 
 ## Using it
 

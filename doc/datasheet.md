@@ -106,7 +106,8 @@ and its balance unit from the pfd bench's pieces, and the filter is the kit's ow
 The control logic runs in Verilator through `d_cosim`. The pump loop's gain (injection off) comes
 from an `.ac` run of the filter at the band that reaches 8.0 GHz, with the code that the logic's
 table gives that band. Figures from one `signoff sim signoff/canlock.toml model --corner CORNER`
-run at each corner (model, blocks measured on the schematic).
+run at each corner of the commit that took β, the landing offset and the divider delays from the
+benches at the corner (model, blocks measured on the schematic).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
