@@ -37,3 +37,13 @@ run's PFD balanced, so the behavioural oscillator and dividers no longer stand f
 transistor tank and dividers to within the static error. That fit error is the next thing to
 find, from the whole tank's free-running frequency and landing at the settled vctrl against
 the fit, before the two block changes go into the loop.
+
+Read afterwards from the same runs' transistor-run waveforms: before the pulses start (6 to
+13.9 ns) the whole tank ran at 7.99879 GHz at typical and 7.99895 GHz at slow, within 0.4 MHz of
+the fit at the vctrl it had, so the free-running frequency is not the error. At the pump's enable
+vctrl fell by 4.5 mV at typical and 2.3 mV at slow against the filter's inner node, and at
+typical it then rose by 9 mV over the ten cycles while the inner node stayed within 0.2 mV: the
+pump's net charge in those cycles (about 1.5 fC a cycle) is what the pump term reads. The fb
+edge therefore sits about 11 ps away from the settling run's balance in the transistor loop,
+from the tank's landing on the pulse (-2.3 ps in the transistor run against the pulse bench's
+-8.5 ps) and the tank-to-fb delay together; which one carries most is not yet measured.
