@@ -44,6 +44,7 @@ the fit at the vctrl it had, so the free-running frequency is not the error. At 
 vctrl fell by 4.5 mV at typical and 2.3 mV at slow against the filter's inner node, and at
 typical it then rose by 9 mV over the ten cycles while the inner node stayed within 0.2 mV: the
 pump's net charge in those cycles (about 1.5 fC a cycle) is what the pump term reads. The fb
-edge therefore sits about 11 ps away from the settling run's balance in the transistor loop,
-from the tank's landing on the pulse (-2.3 ps in the transistor run against the pulse bench's
--8.5 ps) and the tank-to-fb delay together; which one carries most is not yet measured.
+edge sits about 11 ps away from the settling run's balance in the transistor loop. That sum
+holds the pulse's timing, the tank's offset from the pulse (-2.3 ps over the transistor run's
+last five cycles against -8.5 ps settled in the settling run) and the tank-to-fb delay; which
+one carries most is not yet measured.
