@@ -46,5 +46,11 @@ typical it then rose by 9 mV over the ten cycles while the inner node stayed wit
 pump's net charge in those cycles (about 1.5 fC a cycle) is what the pump term reads. The fb
 edge sits about 11 ps away from the settling run's balance in the transistor loop. That sum
 holds the pulse's timing, the tank's offset from the pulse (-2.3 ps over the transistor run's
-last five cycles against -8.5 ps settled in the settling run) and the tank-to-fb delay; which
-one carries most is not yet measured.
+last five cycles against -8.5 ps settled in the settling run) and the tank-to-fb delay. Read
+from the waveforms of both runs over their last cycles, the pulse came 730 ps after `ref_out` in
+both at typical (989 ps in both at slow), the tank sat 5.6 ps (typical) and 9.7 ps (slow) later
+on the pulse in the transistor run, and fb came 5.0 and 7.0 ps later after the tank. The tank
+term is still moving after ten cycles of pump charge. The delay term points at the divider
+bench, whose `fb` carries only its 4 fF wire and the `fbq` divider: the PFD's `fb` input, and
+now its 4 fF matching capacitor, load `fb` in the loop but not in the bench that the behavioural
+divider's delay comes from. The fix is to load `fb` in the divider bench as the loop does.
