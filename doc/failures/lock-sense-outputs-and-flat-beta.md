@@ -53,4 +53,6 @@ on the pulse in the transistor run, and fb came 5.0 and 7.0 ps later after the t
 term is still moving after ten cycles of pump charge. The delay term points at the divider
 bench, whose `fb` carries only its 4 fF wire and the `fbq` divider: the PFD's `fb` input, and
 now its 4 fF matching capacitor, load `fb` in the loop but not in the bench that the behavioural
-divider's delay comes from. The fix is to load `fb` in the divider bench as the loop does.
+divider's delay comes from. A development run of the divider bench at typical with 4 fF of MIM
+and 2 fF of gate added on `fb` gave a tank-to-fb delay of 469.2 ps against 460.1 ps. The fix is
+to load `fb` in the divider bench as the loop does.
