@@ -26,9 +26,9 @@ bias -> VCO, divider and pump currents, vmid
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
 The pfd bench's balance rows come from CI's `signoff run` on a clean clone of the commit that
-locked the loop at typical, and the lock bench's CPU from CI's run of the commit that gave the
-benches that yield to the lock runs 120 minutes; the lock figures of those runs equal the
-`signoff sim` runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
+locked the loop at typical, and the lock bench's CPU from CI's run of the commit that took the
+model's β, landing offset and divider delays from the benches; the lock figures of those runs
+equal the `signoff sim` runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
 parameters come from block benches run on the schematic at the same corner, and the logic row
 from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -51,7 +51,7 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | static phase error after trim (ps) | at most 10 | 4.52 | 26.6, not met | 33.1, not met | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -19.2, not met | -16.8, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.47 | 8.85 | 16.6 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 18, 24, 27, 16 (85) | 18, 24, 26, 12 (80) | 19, 16, 26, 19 (80) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 18, 22, 27, 11 (78) | 17, 23, 26, 9 (75) | 19, 14, 26, 16 (75) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -125,9 +125,10 @@ On a fresh machine `bash .ci/run` installs the Python packages and runs `make te
 over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner.
 `make test` gives `signoff run -j 26`, so every run up to the lock bench's starts at once, and
 the other command benches run at nice 10, so the lock runs keep their cores (see
-`doc/failures/ci-time-out.md`). `.ci/run` on a clean clone of the commit that gave those benches
-120 minutes took 5534 s on 8 cores (the rows 4917 s, the three planted faults 590 s), against
-6086 s for the commit that added the model and logic benches, before this scheduling.
+`doc/failures/ci-time-out.md`). `.ci/run` on a clean clone of the commit that took the model's
+β, landing offset and divider delays from the benches took 5664 s on 8 cores (the rows 4485 s,
+the three planted faults 778 s, longer than before because the model bench and its fault now run
+the pulse bench), against 5534 s for the commit before it and 6086 s before this scheduling.
 
 ## Layout of the project
 
