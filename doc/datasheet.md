@@ -124,9 +124,10 @@ benches at the corner (model, blocks measured on the schematic).
 The lock time is nearly the same at every corner because every wait in the logic is a fixed
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
 256 than band 4's (258.9). The model's lock run takes β, the landing offset and the divider
-delays from the pulse and divider benches that the same script runs at the corner. Its sign flop decides at zero phase error, while the transistor
-flop decides 21 to 40 ps late (pfd bench), so the model does not show the lock window's offset
-from the loop's operating point (listed in `signoff/pending`).
+delays from the pulse and divider benches that the same script runs at the corner. Its sign flop
+decides at zero phase error, while the transistor flop decides 21 to 40 ps late (pfd bench), so
+the model does not show the lock window's offset from the loop's operating point (listed in
+`signoff/pending`).
 
 ## Control logic (logic bench)
 
