@@ -208,6 +208,15 @@ def threshold(errors, hits, key):
     return float(np.mean(middles[wrong == wrong.min()])), int(wrong.min())
 
 
+def window_edges(late, early, flip):
+    """Phase errors at which late and early fire, less the one at which lead flips. A window
+    that works gives late positive and early negative; the figures are signed as found."""
+    values = np.array([late, early, flip], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"pfd: window edges {late}, {early} about a flip at {flip}")
+    return float(late - flip), float(early - flip)
+
+
 def overlap(corner, table):
     """Overlap of up and dn in the last settling cycle, at zero phase error."""
     start, stop = (SETTLE - 1) * PERIOD, SETTLE * PERIOD
@@ -432,8 +441,9 @@ def measure(corner):
 
     part = coarse["sweep"]
     errors, states = coarse["errors"][part], {net: hits[part] for net, hits in sign["states"].items()}
+    # late fires above its edge and early below its own
     late, late_disorder = threshold(errors, states["late"], "late")
-    early, early_disorder = threshold(-errors, states["early"], "early")
+    early, early_disorder = threshold(errors, ~states["early"], "early")
 
     # lead must be right for every error of 1 ps or more
     tested = np.concatenate([errors, sign["fine"]["errors"][LEAD_IN:]])
@@ -446,8 +456,7 @@ def measure(corner):
     figures["sign_hysteresis_ps"] = trim.pop("sign_hysteresis_ps")
     figures["sign_disorder"] = trim.pop("sign_disorder")
     figures["sign_wrong"] = float(np.count_nonzero(wrong))
-    figures["window_late_ps"] = late
-    figures["window_early_ps"] = early
+    figures["window_late_ps"], figures["window_early_ps"] = window_edges(late, early, figures["sign_offset_ps"])
     figures["window_disorder"] = float(late_disorder + early_disorder)
     figures.update(trim)
     end = resource.getrusage(resource.RUSAGE_SELF)

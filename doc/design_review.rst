@@ -5,8 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases through the plan and reported only faults they could show. R1 to R12 came from the first
 round and were fixed in the plan before any circuit was drawn. S1 to S3 came from a second
 reading of the plan and the specification, with nothing simulated. R13 to R18 came from a review
-of the first transistor loop, R19 to R23 from a review of the revised plan, and R24 from the
-loop model and the pfd bench.
+of the first transistor loop, R19 to R23 from a review of the revised plan, R24 from the
+loop model and the pfd bench, and R25 from a review of the second loop.
 
 Each row names the run or test that covers the fix. Where the part that will cover it is not
 built yet, the row says so, and the item stands in ``signoff/pending``.
@@ -234,10 +234,21 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        8.0 GHz point, and the search ended 7.6 ps off; acquisition is now 1.5 us.
    * - R24
      - The balance trim puts the loop where ``lead`` flips, 21 to 40 ps from zero phase error at
-       the PFD, while the lock window is centred on zero with edges near ±22 to ±42 ps, so the
-       settled transistor loop sits 1.5 to 3 ps inside the late edge.
+       the PFD, while the first pfd bench read the lock window as centred on zero.
      - high
-     - Not fixed yet: the window is to be centred on the sign flop's decision point, with edges
-       of 12 to 18 ps about it.
-     - ``pfd`` bench ``sign_offset_ps``, ``window_late_ps`` and ``window_early_ps`` against the
-       project's window rows, which stand in the pending list with the finding.
+     - Not fixed yet. That reading was wrong: the window's samplers flip together near the
+       ``lead`` flip, so the window has no width (R25). A window of two arbiters on the sign
+       flop's own inputs, centred on its decision point by construction, is not landed yet.
+     - ``pfd`` bench ``window_late_ps`` and ``window_early_ps``, measured from the ``lead`` flip
+       (R25).
+   * - R25
+     - The lock window has no width: ``early`` and ``late`` flip together, and the bench negated
+       the early edge.
+     - high
+     - The bench reports each edge less the ``lead`` flip, signed as found, with a unit test in
+       both orders. The window's redesign is not landed yet.
+     - ``pfd`` bench: late edge 1.5, 3.0 and 1.6 ps and early edge 1.5, 0.0 and 1.6 ps from the
+       ``lead`` flip at typical, slow and fast, read from the CI-like run of commit 81cb04a with
+       the early edge signed from the flip. Every window row but ``window_late_high``,
+       ``window_early_low`` and ``window_early_samples_low`` misses and stands in the pending
+       list; those three are met only because the window has no width.

@@ -61,3 +61,34 @@ def test_cycle_charge_integrates_each_period():
     charge = pfd.cycle_charge(table, 2)
     assert charge[0] == pytest.approx(1e-6 * pfd.PERIOD, rel=1e-3)
     assert charge[1] == pytest.approx(-2e-6 * pfd.PERIOD, rel=1e-3)
+
+
+# WINDOW
+
+def test_window_edges_are_signed_from_the_flip():
+    late, early = pfd.window_edges(late=20.0, early=-10.0, flip=5.0)
+    assert late == pytest.approx(15.0)
+    assert early == pytest.approx(-15.0)
+
+
+def test_window_edges_of_a_window_without_width_are_printed_as_found():
+    late, early = pfd.window_edges(late=29.5, early=29.5, flip=28.0)
+    assert late == pytest.approx(1.5)
+    assert early == pytest.approx(1.5)
+
+
+def test_window_edges_with_a_missing_edge_fail():
+    with pytest.raises(spice.SimulationError):
+        pfd.window_edges(late=np.nan, early=-10.0, flip=5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_edges_from_staircases_in_both_orders(order):
+    # late fires above flip + 14 ps and early below flip - 16 ps
+    flip = -30.0
+    errors = np.arange(-70.0, 10.1, 1.0)[::order]
+    late, _ = pfd.threshold(errors, errors > flip + 14.0, "late")
+    early, _ = pfd.threshold(errors, ~(errors < flip - 16.0), "early")
+    window_late, window_early = pfd.window_edges(late, early, flip)
+    assert window_late == pytest.approx(14.0, abs=0.5)
+    assert window_early == pytest.approx(-16.0, abs=0.5)

@@ -125,9 +125,9 @@ The lock time is nearly the same at every corner because every wait in the logic
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
 256 than band 4's (258.9). The model's lock run takes β, the landing offset and the divider
 delays from the pulse and divider benches that the same script runs at the corner. Its sign flop
-decides at zero phase error, while the transistor flop decides 21 to 40 ps late (pfd bench), so
-the model does not show the lock window's offset from the loop's operating point (listed in
-`signoff/pending`).
+decides at zero phase error, while the transistor flop decides 21 to
+40 ps late and the transistor window has no width (pfd bench), so the model does not show the
+window's hits on the settled loop (listed in `signoff/pending`).
 
 ## Control logic (logic bench)
 
@@ -220,8 +220,8 @@ corner on the schematic, at pump current code 1.
 | up crosses half supply after dn, zero error (ps) | 23.7 | 34.1 | 17.3 | |
 | `lead` flip point (ps) | 28.0 | 39.5 | 20.9 | within ±1 |
 | `lead` hysteresis (ps) | 0.25 | 0.25 | 0 | |
-| late sampler fires at (ps) | 29.5 | 42.5 | 22.5 | project row, 12 to 18 |
-| early sampler fires at (ps) | -29.5 | -39.5 | -22.5 | project row, -18 to -12 |
+| late edge less the `lead` flip (ps) | 1.5 | 3.0 | 1.6 | project row, 12 to 18 |
+| early edge less the `lead` flip (ps) | 1.5 | 0.0 | 1.6 | project row, -18 to -12 |
 | pump balance less `lead` flip, code 0 (ps) | -18.9 | -27.4 | -11.8 | |
 | balance code found by the search | -44 | -65 | -27 | |
 | residual at that code (ps) | 0.03 | 0.35 | 0.06 | proposed, within ±1.5 |
@@ -249,11 +249,12 @@ cycle rises by only 0.054 fC/ps at typical, 0.038 at slow and 0.060 at fast, aga
 input wires the PFD's `up` output reaches half supply well after `dn` and only 78 % of the
 supply at zero error.
 
-The lock window misses its 12 to 18 ps edges at every corner and on the samples, and it is
-centred on zero phase error while the trimmed loop settles where `lead` flips. The settled loop
-therefore sits 1.5 to 3 ps inside the late edge, and the logic's window check would see hits on
-the transistor loop. The window is to be redesigned around the flop's decision point; its rows
-stand in `signoff/pending`.
+The lock window has no width (design review R25). Its two samplers flip together within 3 ps of
+the `lead` flip, so `early` and `late` are complements, and the transistor loop settled at the
+flip would see a hit every cycle. The first bench read the early edge on the negated phase error
+and printed a window centred on zero and twice too wide, which was wrong. The edges above are
+measured from the `lead` flip and signed as found, re-read from the CI-like run of commit 81cb04a
+(the same pfd bench and cells) with that sign. The window rows stand in `signoff/pending`.
 
 On the ten fixed-seed mismatch samples at typical (`--samples 10`), the untrimmed balance less
 the `lead` flip has a mean of -20.3 ps and a standard deviation of 6.5 ps (-31.0 to -11.7 ps),
@@ -263,8 +264,8 @@ and the search ends on codes -24 to -67.
 |---|---|---|---|
 | pump balance less `lead` flip, code 0 (ps) | -31.0 | -11.7 | |
 | `lead` flip point (ps) | 6.6 | 51.3 | |
-| late sampler fires at (ps) | 1.5 | 48.5 | project row, 12 to 18 |
-| early sampler fires at (ps) | -42.5 | -14.5 | project row, -18 to -12 |
+| late edge less the `lead` flip (ps) | -17.75 | 18.5 | project row, 12 to 18 |
+| early edge less the `lead` flip (ps) | -9.75 | 21.9 | project row, -18 to -12 |
 | residual at the found code (ps) | 0.03 | 0.50 | proposed, within ±1.5 |
 | balance step at the found code (ps) | 0.26 | 0.68 | |
 | largest balance step over all codes (ps) | 0.83 | 15.9 | proposed, at most 1 |
