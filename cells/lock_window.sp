@@ -1,108 +1,118 @@
-.subckt lock_window up dn early late vdd vss
+.subckt lock_window up_s dn_s early late vdd vss
 
 * INPUT BUFFERS
-XMW1 up_fast_b up vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u                         $ reference stage
-XMW2 up_fast_b up vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                         $ reference stage
-XMW3 up_fast up_fast_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                    $ same in both chains, restores a sharp edge
-XMW4 up_fast up_fast_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                    $ same in both chains, restores a sharp edge
-XMW5 up_slow_b up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                         $ weaker than the reference stage by the window
-XMW6 up_slow_b up vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u                      $ weaker than the reference stage by the window
-XMW7 up_slow up_slow_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                    $ same in both chains, restores a sharp edge
-XMW8 up_slow up_slow_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                    $ same in both chains, restores a sharp edge
-XMW9 dn_fast_b dn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u                         $ reference stage
-XMW10 dn_fast_b dn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                        $ reference stage
-XMW11 dn_fast dn_fast_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                   $ same in both chains, restores a sharp edge
-XMW12 dn_fast dn_fast_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ same in both chains, restores a sharp edge
-XMW13 dn_slow_b dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                        $ weaker than the reference stage by the window
-XMW14 dn_slow_b dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u                     $ weaker than the reference stage by the window
-XMW15 dn_slow dn_slow_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                   $ same in both chains, restores a sharp edge
-XMW16 dn_slow dn_slow_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ same in both chains, restores a sharp edge
+XMW1 up_b up_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                                           $ light first stage, keeps the sense edge sharp
+XMW2 up_b up_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                                           $ light first stage, keeps the sense edge sharp
+XMW3 up_drive up_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u                                       $ sign flop's stage, shared by both arbiters
+XMW4 up_drive up_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u                                   $ sign flop's stage, shared by both arbiters
+XMW5 dn_b dn_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                                           $ as XMW1
+XMW6 dn_b dn_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                                           $ as XMW2
+XMW7 dn_drive dn_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u                                       $ as XMW3
+XMW8 dn_drive dn_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u                                   $ as XMW4
 
-* CLEAR TIMING LATE
-XMW17 idle_stack_late up_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u             $ nor of the inputs, high once both have fallen
-XMW18 idle_late dn_fast idle_stack_late vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ nor of the inputs, high once both have fallen
-XMW19 idle_late up_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ nor of the inputs, quick to fall on either edge
-XMW20 idle_late dn_fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ nor of the inputs, quick to fall on either edge
-XMW21 clear_b_late idle_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u              $ releases the clear quickly on an input edge
-XMW22 clear_b_late idle_late vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u              $ long and narrow, delays the clear to give the mutex time
+* DELAY LATE
+XRLD1 up_drive up_delayed_late_1 vss rppd w=0.5u l=0.5u                                                                             $ 2 kohm in five short segments, whose heads' negative temperature coefficient offsets the capacitor's corner
+XRLD2 up_delayed_late_1 up_delayed_late_2 vss rppd w=0.5u l=0.5u                                                                    $ as XRLD1
+XRLD3 up_delayed_late_2 up_delayed_late_3 vss rppd w=0.5u l=0.5u                                                                    $ as XRLD1
+XRLD4 up_delayed_late_3 up_delayed_late_4 vss rppd w=0.5u l=0.5u                                                                    $ as XRLD1
+XRLD5 up_delayed_late_4 up_delayed_late vss rppd w=0.5u l=0.5u                                                                      $ as XRLD1
+XCL1 up_delayed_late vss cap_cmim w=2.135u l=2.135u                                                                                 $ 7.2 fF behind the resistor delays this input
+XRLM1 dn_drive dn_dummy_late_1 vss rppd w=0.5u l=0.5u                                                                               $ dummy, the same segments into the other input
+XRLM2 dn_dummy_late_1 dn_dummy_late_2 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
+XRLM3 dn_dummy_late_2 dn_dummy_late_3 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
+XRLM4 dn_dummy_late_3 dn_dummy_late_4 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
+XRLM5 dn_dummy_late_4 dn_dummy_late vss rppd w=0.5u l=0.5u                                                                          $ dummy segment
+XCL2 dn_drive vss cap_cmim w=2.135u l=2.135u                                                                                        $ dummy, the same capacitor ahead of the resistor
 
-* EDGE LATCH UP_SLOW
-XMW23 request_up_slow_late up_slow vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u        $ sets on the rising edge, beats the clear while both are on
-XMW24 request_up_slow_late clear_b_late vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u   $ clears after both inputs have fallen
-XMW25 held_up_slow_late request_up_slow_late vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ keeper inverter
-XMW26 held_up_slow_late request_up_slow_late vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u $ keeper inverter
-XMW27 request_up_slow_late held_up_slow_late vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the request after the input falls
-XMW28 request_up_slow_late held_up_slow_late vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the idle request
+* MUTEX LATE
+XML1 grant_up_b_late up_delayed_late vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ input pull-up, small to keep the input load light
+XML2 grant_up_b_late grant_dn_b_late vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ cross-coupled pull-up, long for a small offset
+XML3 grant_up_b_late up_delayed_late mutex_up_late vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u            $ deciding device, its gate load equal to the window capacitor
+XML4 mutex_up_late grant_dn_b_late vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                        $ cross-coupled, long for a small offset
+XML5 grant_dn_b_late dn_dummy_late vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                        $ as XML1
+XML6 grant_dn_b_late grant_up_b_late vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ as XML2
+XML7 grant_dn_b_late dn_dummy_late mutex_dn_late vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u              $ as XML3
+XML8 mutex_dn_late grant_up_b_late vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                        $ as XML4
 
-* EDGE LATCH DN_FAST
-XMW29 request_dn_fast_late dn_fast vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u        $ sets on the rising edge, beats the clear while both are on
-XMW30 request_dn_fast_late clear_b_late vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u   $ clears after both inputs have fallen
-XMW31 held_dn_fast_late request_dn_fast_late vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ keeper inverter
-XMW32 held_dn_fast_late request_dn_fast_late vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u $ keeper inverter
-XMW33 request_dn_fast_late held_dn_fast_late vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the request after the input falls
-XMW34 request_dn_fast_late held_dn_fast_late vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the idle request
-
-* MUTEX
-XMW35 mutex_stack_up_slow_late request_up_slow_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW36 grant_up_slow_late grant_dn_fast_late mutex_stack_up_slow_late vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW37 grant_up_slow_late request_up_slow_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW38 grant_up_slow_late grant_dn_fast_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW39 mutex_stack_dn_fast_late request_dn_fast_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW40 grant_dn_fast_late grant_up_slow_late mutex_stack_dn_fast_late vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW41 grant_dn_fast_late request_dn_fast_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW42 grant_dn_fast_late grant_up_slow_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
+* FILTER LATE
+XML9 grant_up_late grant_up_b_late grant_dn_b_late vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u       $ passes a grant only once the mutex has resolved
+XML10 grant_up_late grant_up_b_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                  $ holds the grant low through a tie
+XML11 grant_dn_late grant_dn_b_late grant_up_b_late vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u      $ as XML9
+XML12 grant_dn_late grant_dn_b_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                  $ as XML10
 
 * HOLDING LATCH LATE
-XMW43 state_b_late grant_up_slow_late vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u     $ overpowers the latch pull-up within the grant
-XMW44 state_late grant_dn_fast_late vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ overpowers the latch pull-up within the grant
-XMW45 state_late state_b_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u             $ latch, weak against the set devices
-XMW46 state_late state_b_late vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u             $ latch, weak against the set devices
-XMW47 state_b_late state_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u             $ latch, weak against the set devices
-XMW48 state_b_late state_late vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u             $ latch, weak against the set devices
-XMW49 late state_b_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                   $ drives the logic input and its wire
-XMW50 late state_b_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ drives the logic input and its wire
+XML13 state_b_late_stack grant_up_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u               $ nor latch, holds the decision until the next one
+XML14 state_b_late state_late state_b_late_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u         $ nor latch, holds the decision until the next one
+XML15 state_b_late grant_up_late vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                     $ set by the grant, beats the feedback
+XML16 state_b_late state_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                        $ nor latch feedback
+XML17 state_late_stack grant_dn_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                 $ as XML13
+XML18 state_late state_b_late state_late_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u           $ as XML14
+XML19 state_late grant_dn_late vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                       $ as XML15
+XML20 state_late state_b_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                        $ as XML16
+XML21 late state_b_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                              $ drives the logic input and its wire
+XML22 late state_b_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                              $ drives the logic input and its wire
 
-* CLEAR TIMING EARLY
-XMW51 idle_stack_early dn_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u            $ nor of the inputs, high once both have fallen
-XMW52 idle_early up_fast idle_stack_early vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u     $ nor of the inputs, high once both have fallen
-XMW53 idle_early dn_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                  $ nor of the inputs, quick to fall on either edge
-XMW54 idle_early up_fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                  $ nor of the inputs, quick to fall on either edge
-XMW55 clear_b_early idle_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u            $ releases the clear quickly on an input edge
-XMW56 clear_b_early idle_early vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u            $ long and narrow, delays the clear to give the mutex time
+* DELAY EARLY
+XRED1 dn_drive dn_delayed_early_1 vss rppd w=0.5u l=0.5u                                                                            $ 2 kohm in five short segments, whose heads' negative temperature coefficient offsets the capacitor's corner
+XRED2 dn_delayed_early_1 dn_delayed_early_2 vss rppd w=0.5u l=0.5u                                                                  $ as XRED1
+XRED3 dn_delayed_early_2 dn_delayed_early_3 vss rppd w=0.5u l=0.5u                                                                  $ as XRED1
+XRED4 dn_delayed_early_3 dn_delayed_early_4 vss rppd w=0.5u l=0.5u                                                                  $ as XRED1
+XRED5 dn_delayed_early_4 dn_delayed_early vss rppd w=0.5u l=0.5u                                                                    $ as XRED1
+XCE1 dn_delayed_early vss cap_cmim w=2.135u l=2.135u                                                                                $ 7.2 fF behind the resistor delays this input
+XREM1 up_drive up_dummy_early_1 vss rppd w=0.5u l=0.5u                                                                              $ dummy, the same segments into the other input
+XREM2 up_dummy_early_1 up_dummy_early_2 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
+XREM3 up_dummy_early_2 up_dummy_early_3 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
+XREM4 up_dummy_early_3 up_dummy_early_4 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
+XREM5 up_dummy_early_4 up_dummy_early vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
+XCE2 up_drive vss cap_cmim w=2.135u l=2.135u                                                                                        $ dummy, the same capacitor ahead of the resistor
 
-* EDGE LATCH DN_SLOW
-XMW57 request_dn_slow_early dn_slow vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ sets on the rising edge, beats the clear while both are on
-XMW58 request_dn_slow_early clear_b_early vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ clears after both inputs have fallen
-XMW59 held_dn_slow_early request_dn_slow_early vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ keeper inverter
-XMW60 held_dn_slow_early request_dn_slow_early vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u $ keeper inverter
-XMW61 request_dn_slow_early held_dn_slow_early vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the request after the input falls
-XMW62 request_dn_slow_early held_dn_slow_early vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the idle request
+* MUTEX EARLY
+XME1 grant_dn_b_early dn_delayed_early vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ input pull-up, small to keep the input load light
+XME2 grant_dn_b_early grant_up_b_early vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ cross-coupled pull-up, long for a small offset
+XME3 grant_dn_b_early dn_delayed_early mutex_dn_early vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u         $ deciding device, its gate load equal to the window capacitor
+XME4 mutex_dn_early grant_up_b_early vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                      $ cross-coupled, long for a small offset
+XME5 grant_up_b_early up_dummy_early vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ as XME1
+XME6 grant_up_b_early grant_dn_b_early vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ as XME2
+XME7 grant_up_b_early up_dummy_early mutex_up_early vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u           $ as XME3
+XME8 mutex_up_early grant_dn_b_early vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                      $ as XME4
 
-* EDGE LATCH UP_FAST
-XMW63 request_up_fast_early up_fast vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ sets on the rising edge, beats the clear while both are on
-XMW64 request_up_fast_early clear_b_early vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ clears after both inputs have fallen
-XMW65 held_up_fast_early request_up_fast_early vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u $ keeper inverter
-XMW66 held_up_fast_early request_up_fast_early vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u $ keeper inverter
-XMW67 request_up_fast_early held_up_fast_early vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the request after the input falls
-XMW68 request_up_fast_early held_up_fast_early vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak keeper, holds the idle request
-
-* MUTEX
-XMW69 mutex_stack_dn_slow_early request_dn_slow_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW70 grant_dn_slow_early grant_up_fast_early mutex_stack_dn_slow_early vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW71 grant_dn_slow_early request_dn_slow_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW72 grant_dn_slow_early grant_up_fast_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW73 mutex_stack_up_fast_early request_up_fast_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW74 grant_up_fast_early grant_dn_slow_early mutex_stack_up_fast_early vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ matched halves, nor on the active-low requests
-XMW75 grant_up_fast_early request_up_fast_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
-XMW76 grant_up_fast_early grant_dn_slow_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matched halves, nor on the active-low requests
+* FILTER EARLY
+XME9 grant_dn_early grant_dn_b_early grant_up_b_early vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u    $ passes a grant only once the mutex has resolved
+XME10 grant_dn_early grant_dn_b_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                $ holds the grant low through a tie
+XME11 grant_up_early grant_up_b_early grant_dn_b_early vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u   $ as XME9
+XME12 grant_up_early grant_up_b_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                $ as XME10
 
 * HOLDING LATCH EARLY
-XMW77 state_b_early grant_dn_slow_early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u   $ overpowers the latch pull-up within the grant
-XMW78 state_early grant_up_fast_early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u     $ overpowers the latch pull-up within the grant
-XMW79 state_early state_b_early vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u           $ latch, weak against the set devices
-XMW80 state_early state_b_early vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u           $ latch, weak against the set devices
-XMW81 state_b_early state_early vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u           $ latch, weak against the set devices
-XMW82 state_b_early state_early vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u           $ latch, weak against the set devices
-XMW83 early state_b_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                 $ drives the logic input and its wire
-XMW84 early state_b_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                 $ drives the logic input and its wire
+XME13 state_b_early_stack grant_dn_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u             $ nor latch, holds the decision until the next one
+XME14 state_b_early state_early state_b_early_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u      $ nor latch, holds the decision until the next one
+XME15 state_b_early grant_dn_early vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                   $ set by the grant, beats the feedback
+XME16 state_b_early state_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                      $ nor latch feedback
+XME17 state_early_stack grant_up_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u               $ as XME13
+XME18 state_early state_b_early state_early_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u        $ as XME14
+XME19 state_early grant_up_early vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                     $ as XME15
+XME20 state_early state_b_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                      $ as XME16
+XME21 early state_b_early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                            $ drives the logic input and its wire
+XME22 early state_b_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                            $ drives the logic input and its wire
+
+* WIRE LOADS
+XWW1 up_b vss cparasitic c=0.3f                                                                                                     $ wire to the second stage
+XWW2 dn_b vss cparasitic c=0.3f                                                                                                     $ wire to the second stage
+XWW3 up_drive vss cparasitic c=1f                                                                                                   $ wire to both delays
+XWW4 dn_drive vss cparasitic c=1f                                                                                                   $ wire to both delays
+XWW5 up_delayed_late vss cparasitic c=0.3f                                                                                          $ wire from the resistor to the mutex
+XWW6 dn_dummy_late vss cparasitic c=0.3f                                                                                            $ wire from the resistor to the mutex
+XWW7 grant_up_b_late vss cparasitic c=0.5f                                                                                          $ cross-coupled wires of the mutex, equal on both halves
+XWW8 grant_dn_b_late vss cparasitic c=0.5f                                                                                          $ cross-coupled wires of the mutex, equal on both halves
+XWW9 grant_up_late vss cparasitic c=0.3f                                                                                            $ filter output, driven by small devices
+XWW10 grant_dn_late vss cparasitic c=0.3f                                                                                           $ filter output, driven by small devices
+XWW11 state_late vss cparasitic c=0.3f                                                                                              $ latch wire
+XWW12 state_b_late vss cparasitic c=0.3f                                                                                            $ latch wire
+XWW13 dn_delayed_early vss cparasitic c=0.3f                                                                                        $ wire from the resistor to the mutex
+XWW14 up_dummy_early vss cparasitic c=0.3f                                                                                          $ wire from the resistor to the mutex
+XWW15 grant_dn_b_early vss cparasitic c=0.5f                                                                                        $ cross-coupled wires of the mutex, equal on both halves
+XWW16 grant_up_b_early vss cparasitic c=0.5f                                                                                        $ cross-coupled wires of the mutex, equal on both halves
+XWW17 grant_dn_early vss cparasitic c=0.3f                                                                                          $ filter output, driven by small devices
+XWW18 grant_up_early vss cparasitic c=0.3f                                                                                          $ filter output, driven by small devices
+XWW19 state_early vss cparasitic c=0.3f                                                                                             $ latch wire
+XWW20 state_b_early vss cparasitic c=0.3f                                                                                           $ latch wire
 .ends lock_window

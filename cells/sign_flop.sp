@@ -1,46 +1,52 @@
 .subckt sign_flop d clk lead vdd vss
 
-* CLEAR TIMING
-XMS1 idle_stack d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                         $ nor of the inputs, high once both have fallen
-XMS2 idle clk idle_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                      $ nor of the inputs, high once both have fallen
-XMS3 idle d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                               $ nor of the inputs, quick to fall on either edge
-XMS4 idle clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                             $ nor of the inputs, quick to fall on either edge
-XMS5 clear_b idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                         $ releases the clear quickly on an input edge
-XMS6 clear_b idle vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u                         $ long and narrow, delays the clear to give the mutex time
-
-* EDGE LATCH D
-XMS7 request_d d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                          $ sets on the rising edge, beats the clear while both are on
-XMS8 request_d clear_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                    $ clears after both inputs have fallen
-XMS9 held_d request_d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                     $ keeper inverter
-XMS10 held_d request_d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u                    $ keeper inverter
-XMS11 request_d held_d vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u                  $ weak keeper, holds the request after the input falls
-XMS12 request_d held_d vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u                  $ weak keeper, holds the idle request
-
-* EDGE LATCH CLK
-XMS13 request_clk clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                     $ sets on the rising edge, beats the clear while both are on
-XMS14 request_clk clear_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                 $ clears after both inputs have fallen
-XMS15 held_clk request_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u                $ keeper inverter
-XMS16 held_clk request_clk vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u                $ keeper inverter
-XMS17 request_clk held_clk vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u              $ weak keeper, holds the request after the input falls
-XMS18 request_clk held_clk vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u              $ weak keeper, holds the idle request
+* INPUT BUFFERS
+XMS1 d_b d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                            $ light first stage, keeps the sense edge sharp
+XMS2 d_b d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                            $ light first stage, keeps the sense edge sharp
+XMS3 d_drive d_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u                      $ sharp edge into the mutex
+XMS4 d_drive d_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u                  $ sharp edge into the mutex
+XMS5 clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u                        $ as XMS1
+XMS6 clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                        $ as XMS2
+XMS7 clk_drive clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u                  $ as XMS3
+XMS8 clk_drive clk_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u              $ as XMS4
 
 * MUTEX
-XMS19 mutex_stack_d request_d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u             $ matched halves, nor on the active-low requests
-XMS20 grant_d grant_clk mutex_stack_d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u         $ matched halves, nor on the active-low requests
-XMS21 grant_d request_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ matched halves, nor on the active-low requests
-XMS22 grant_d grant_clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ matched halves, nor on the active-low requests
-XMS23 mutex_stack_clk request_clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u         $ matched halves, nor on the active-low requests
-XMS24 grant_clk grant_d mutex_stack_clk vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ matched halves, nor on the active-low requests
-XMS25 grant_clk request_clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u               $ matched halves, nor on the active-low requests
-XMS26 grant_clk grant_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                   $ matched halves, nor on the active-low requests
+XMS9 grant_d_b d_drive vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                 $ input pull-up, small to keep the input load light
+XMS10 grant_d_b grant_clk_b vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ cross-coupled pull-up, long for a small offset
+XMS11 grant_d_b d_drive mutex_d vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u            $ deciding device, its gate load equal to the window capacitor
+XMS12 mutex_d grant_clk_b vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u              $ cross-coupled, long for a small offset
+XMS13 grant_clk_b clk_drive vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ as XMS9
+XMS14 grant_clk_b grant_d_b vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ as XMS10
+XMS15 grant_clk_b clk_drive mutex_clk vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u      $ as XMS11
+XMS16 mutex_clk grant_d_b vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u              $ as XMS12
+
+* FILTER
+XMS17 grant_d grant_d_b grant_clk_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u   $ passes a grant only once the mutex has resolved
+XMS18 grant_d grant_d_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u           $ holds the grant low through a tie
+XMS19 grant_clk grant_clk_b grant_d_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ as XMS17
+XMS20 grant_clk grant_clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u       $ as XMS18
 
 * HOLDING LATCH
-XMS27 state_b grant_d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                     $ overpowers the latch pull-up within the grant
-XMS28 state grant_clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                     $ overpowers the latch pull-up within the grant
-XMS29 state state_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                       $ latch, weak against the set devices
-XMS30 state state_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u                       $ latch, weak against the set devices
-XMS31 state_b state vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                       $ latch, weak against the set devices
-XMS32 state_b state vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u                       $ latch, weak against the set devices
-XMS33 lead state_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                        $ drives the logic input and its wire
-XMS34 lead state_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                        $ drives the logic input and its wire
+XMS21 state_b_stack grant_d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ nor latch, holds the decision until the next one
+XMS22 state_b state state_b_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u     $ nor latch, holds the decision until the next one
+XMS23 state_b grant_d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u             $ set by the grant, beats the feedback
+XMS24 state_b state vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u               $ nor latch feedback
+XMS25 state_stack grant_clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ as XMS21
+XMS26 state state_b state_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u       $ as XMS22
+XMS27 state grant_clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u             $ as XMS23
+XMS28 state state_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u               $ as XMS24
+XMS29 lead state_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u                $ drives the logic input and its wire
+XMS30 lead state_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u                $ drives the logic input and its wire
+
+* WIRE LOADS
+XWS1 d_b vss cparasitic c=0.3f                                                                                   $ wire to the second stage
+XWS2 clk_b vss cparasitic c=0.3f                                                                                 $ wire to the second stage
+XWS3 d_drive vss cparasitic c=0.5f                                                                               $ wire to the mutex
+XWS4 clk_drive vss cparasitic c=0.5f                                                                             $ wire to the mutex
+XWS5 grant_d_b vss cparasitic c=0.5f                                                                             $ cross-coupled wires of the mutex, equal on both halves
+XWS6 grant_clk_b vss cparasitic c=0.5f                                                                           $ cross-coupled wires of the mutex, equal on both halves
+XWS7 grant_d vss cparasitic c=0.3f                                                                               $ filter output, driven by small devices
+XWS8 grant_clk vss cparasitic c=0.3f                                                                             $ filter output, driven by small devices
+XWS9 state vss cparasitic c=0.3f                                                                                 $ latch wire
+XWS10 state_b vss cparasitic c=0.3f                                                                              $ latch wire
 .ends sign_flop
