@@ -195,9 +195,9 @@ Vchannel channel 0 {preset['crossing_v']:.4f}
 Xlogic ref_out rst clk vdd 0 tspc_divider
 
 * PHASE DETECTION
-Xpfd ref_out fb up up_b dn dn_b vdd 0 pfd
-Xsign up dn lead vdd 0 sign_flop
-Xwindow up dn early late vdd 0 lock_window
+Xpfd ref_out fb up up_b dn dn_b up_s dn_s vdd 0 pfd
+Xsign up_s dn_s lead vdd 0 sign_flop
+Xwindow up_s dn_s early late vdd 0 lock_window
 
 * PUMP, FILTER AND BIAS
 Xpump up up_b dn dn_b cp_en preset icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 vctrl vmid ib_cp
@@ -213,6 +213,13 @@ XWref ref_out 0 cparasitic c=8f
 XWfb fb 0 cparasitic c=4f
 XWup up 0 cparasitic c=3f
 XWdn dn 0 cparasitic c=3f
+XWupb up_b 0 cparasitic c=3f
+XWdnb dn_b 0 cparasitic c=3f
+XWups up_s 0 cparasitic c=4f
+XWdns dn_s 0 cparasitic c=4f
+XWlead lead 0 cparasitic c=10f
+XWearly early 0 cparasitic c=10f
+XWlate late 0 cparasitic c=10f
 XWvctrl vctrl 0 cparasitic c=10f
 
 * A 1 Tohm leak from every node lets source stepping find the operating point; without it the

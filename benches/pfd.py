@@ -25,6 +25,7 @@ STEP_LIMIT = 100e-12   # no tank in this bench, and the idle part of a cycle nee
 REF_WIRE = 8e-15       # ref_out and fb wires of the top level
 FB_WIRE = 4e-15
 WIRE = 3e-15           # wire on up and dn, as in the top level
+SENSE_WIRE = 4e-15     # up_s and dn_s to the flop and both arbiters
 LOGIC = 2e-15          # logic input and wire on lead, early and late
 VCTRL = 0.6            # held control voltage
 ICP_CODE = 1           # nominal pump current, 100 uA
@@ -32,6 +33,7 @@ BITS = 8               # balance trim, two's complement
 HOLD = 10e-9           # time at each trim code
 AVERAGE = 3e-9         # end of each hold that is averaged, settled to about 2 nA
 TRIM_STEP_LIMIT = 0.5e-9
+SLOPE_SPAN = 30.0      # charge slope figures over this each side of the balance point, ps
 
 SIGNALS = ["up", "up_b", "dn", "dn_b", "lead", "early", "late", "ivctrl"]
 CODES = np.arange(-2 ** (BITS - 1), 2 ** (BITS - 1))
@@ -109,6 +111,24 @@ def pump_lines(vdd, balance=None, vctrl=VCTRL, icp=ICP_CODE):
     return lines
 
 
+def pump_current(corner, vctrl=VCTRL, icp=ICP_CODE):
+    """Mean of the pump's up and down currents into the held vctrl, in amperes."""
+    vdd = corner.vdd
+    lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Vup up vss 0", f"Vupb up_b vss {vdd}", "Vdn dn vss 0", f"Vdnb dn_b vss {vdd}"]
+    lines += pump_lines(vdd, vctrl=vctrl, icp=icp)
+    lines += [".control", "set num_threads=1",
+              f"alter Vup dc={vdd}", "alter Vupb dc=0",
+              "op", "let iup = i(Vctrl)", 'echo "up_a = $&iup"',
+              "alter Vup dc=0", f"alter Vupb dc={vdd}", f"alter Vdn dc={vdd}", "alter Vdnb dc=0",
+              "op", "let idn = -i(Vctrl)", 'echo "dn_a = $&idn"', ".endc"]
+    run = spice.run(corner, "pfd_pump_current", "\n".join(lines))
+    up, down = run.figure("up_a"), run.figure("dn_a")
+    if up <= 0 or down <= 0:
+        raise spice.SimulationError(f"pfd: pump currents {up:.3g} A up and {down:.3g} A down")
+    return 0.5 * (up + down)
+
+
 def deck(corner, errors, vctrl=VCTRL, icp=ICP_CODE):
     stop = (len(errors) + 0.5) * PERIOD
     lines = [
@@ -122,12 +142,13 @@ def deck(corner, errors, vctrl=VCTRL, icp=ICP_CODE):
     lines += [
         f"Cwire_ref ref_in vss {REF_WIRE}",
         f"Cwire_fb fb_in vss {FB_WIRE}",
-        "Xpfd ref_in fb_in up up_b dn dn_b vdd vss pfd",
-        "Xsign up dn lead vdd vss sign_flop",
-        "Xwindow up dn early late vdd vss lock_window",
+        "Xpfd ref_in fb_in up up_b dn dn_b up_s dn_s vdd vss pfd",
+        "Xsign up_s dn_s lead vdd vss sign_flop",
+        "Xwindow up_s dn_s early late vdd vss lock_window",
     ]
     lines += pump_lines(corner.vdd, vctrl=vctrl, icp=icp)
-    lines += [f"Cwire_{net} {net} vss {WIRE}" for net in ("up", "dn")]
+    lines += [f"Cwire_{net} {net} vss {WIRE}" for net in ("up", "dn", "up_b", "dn_b")]
+    lines += [f"Cwire_{net} {net} vss {SENSE_WIRE}" for net in ("up_s", "dn_s")]
     lines += [f"Cload_{net} {net} vss {LOGIC}" for net in ("lead", "early", "late")]
 
     # trtol=1 keeps the long steps out of the edges: at the default, a 50 ps limit moved the net
@@ -215,6 +236,29 @@ def window_edges(late, early, flip):
     if not np.all(np.isfinite(values)):
         raise spice.SimulationError(f"pfd: window edges {late}, {early} about a flip at {flip}")
     return float(late - flip), float(early - flip)
+
+
+def slope_figures(errors, charge, point, span=SLOPE_SPAN):
+    """Least and largest local slope of the net charge a cycle over SPAN each side of POINT,
+    each against the mean slope there, and the local slope (C/ps) of the step that holds POINT.
+    The ends of the span are interpolated."""
+    order = np.argsort(errors)
+    errors = np.asarray(errors, dtype=float)[order]
+    charge = np.asarray(charge, dtype=float)[order]
+    low, high = point - span, point + span
+    if errors.size < 3 or np.any(np.diff(errors) <= 0):
+        raise spice.SimulationError("pfd: the charge staircase needs three distinct steps")
+    if not (errors[0] <= low and high <= errors[-1]):
+        raise spice.SimulationError(f"pfd: {low:.1f} to {high:.1f} ps lies off the staircase")
+    inside = (errors > low) & (errors < high)
+    x = np.concatenate([[low], errors[inside], [high]])
+    y = np.concatenate([[np.interp(low, errors, charge)], charge[inside], [np.interp(high, errors, charge)]])
+    local = np.diff(y) / np.diff(x)
+    mean = (y[-1] - y[0]) / (x[-1] - x[0])
+    if mean <= 0:
+        raise spice.SimulationError("pfd: the net charge does not rise about the balance point")
+    step = min(int(np.searchsorted(x, point, side="right")) - 1, local.size - 1)
+    return float(local.min() / mean), float(local.max() / mean), float(local[step])
 
 
 def overlap(corner, table):
@@ -405,6 +449,9 @@ def balance(corner, coarse=None, sign=None, vctrl=VCTRL, icp=ICP_CODE):
     steps = points[:-1] - points[1:]
     steps = steps[np.isfinite(steps)]
 
+    slope_low, slope_high, gain_local = slope_figures(errors, charge + extra[code + zero], trimmed)
+    icp_a = pump_current(corner, vctrl, icp)
+
     found = min(code + zero, len(CODES) - 2)
     outer = (errors < low) | (errors > high)
     gain = np.polyfit(errors[outer], charge[outer], 1)[0]
@@ -428,6 +475,11 @@ def balance(corner, coarse=None, sign=None, vctrl=VCTRL, icp=ICP_CODE):
         "balance_code0_na": currents[zero] * 1e9,
         "charge_gain_fc_per_ps": gain * 1e15,
         "charge_gain_min_fc_per_ps": float(np.min(np.diff(charge) / np.diff(errors))) * 1e15,
+        "charge_slope_low": slope_low,
+        "charge_slope_high": slope_high,
+        "charge_gain_ratio": gain_local / (icp_a * 1e-12),
+        "charge_gain_local_fc_per_ps": gain_local * 1e15,
+        "icp_ua": icp_a * 1e6,
         "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
     }
 

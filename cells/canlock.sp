@@ -24,9 +24,9 @@ Xfbq2 fbq_a rst fbq vdd vss tspc_divider
 Xlogic ref_out rst clk vdd vss tspc_divider
 
 * PHASE DETECTION
-Xpfd ref_out fb up up_b dn dn_b vdd vss pfd
-Xsign up dn lead vdd vss sign_flop
-Xwindow up dn early late vdd vss lock_window
+Xpfd ref_out fb up up_b dn dn_b up_s dn_s vdd vss pfd
+Xsign up_s dn_s lead vdd vss sign_flop
+Xwindow up_s dn_s early late vdd vss lock_window
 
 * PUMP, FILTER AND BIAS
 Xpump up up_b dn dn_b cp_en preset icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 vctrl vmid ib_cp
@@ -40,6 +40,15 @@ XWref ref_out vss cparasitic c=8f
 XWfb fb vss cparasitic c=4f
 XWup up vss cparasitic c=3f
 XWdn dn vss cparasitic c=3f
+XWupb up_b vss cparasitic c=3f                         $ beside up to the pump
+XWdnb dn_b vss cparasitic c=3f                         $ beside dn to the pump
+* up_s and dn_s run side by side to the flop and both window arbiters, so they are equal
+XWups up_s vss cparasitic c=4f
+XWdns dn_s vss cparasitic c=4f
+* lead, early and late run to the logic's synchronisers outside the analog core
+XWlead lead vss cparasitic c=10f
+XWearly early vss cparasitic c=10f
+XWlate late vss cparasitic c=10f
 XWvctrl vctrl vss cparasitic c=10f
 XWdiv4p div4_p vss cparasitic c=6f
 XWdiv4n div4_n vss cparasitic c=6f

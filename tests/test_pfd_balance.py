@@ -92,3 +92,31 @@ def test_window_edges_from_staircases_in_both_orders(order):
     window_late, window_early = pfd.window_edges(late, early, flip)
     assert window_late == pytest.approx(14.0, abs=0.5)
     assert window_early == pytest.approx(-16.0, abs=0.5)
+
+
+# CHARGE SLOPE
+
+def test_slope_figures_of_a_straight_charge():
+    errors = np.arange(-60.0, 60.1, 4.0)
+    low, high, local = pfd.slope_figures(errors, 0.1 * errors - 0.3, 3.0)
+    assert low == pytest.approx(1.0)
+    assert high == pytest.approx(1.0)
+    assert local == pytest.approx(0.1)
+
+
+def test_slope_figures_find_a_peak_at_the_point():
+    errors = np.arange(-60.0, 60.1, 4.0)
+    charge = 0.1 * errors + 0.2 * np.clip(errors, -2.0, 2.0)
+    low, high, local = pfd.slope_figures(errors[::-1], charge[::-1], 1.0)
+    mean = (np.interp(31.0, errors, charge) - np.interp(-29.0, errors, charge)) / 60.0
+    assert low == pytest.approx(0.1 / mean)
+    assert high == pytest.approx(0.2 / mean)
+    assert local == pytest.approx(0.2)
+
+
+def test_slope_figures_off_the_staircase_fail():
+    errors = np.arange(-30.0, 30.1, 5.0)
+    with pytest.raises(spice.SimulationError):
+        pfd.slope_figures(errors, 0.1 * errors, 10.0)
+    with pytest.raises(spice.SimulationError):
+        pfd.slope_figures(np.arange(-60.0, 60.1, 5.0), -0.1 * np.arange(-60.0, 60.1, 5.0), 0.0)
