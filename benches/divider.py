@@ -58,8 +58,21 @@ xcoil tank_p tank_n coil_ct 0 coil
 """
 
 
-def chain_deck(f_in, stop, release):
-    """The chain from the tank source at F_IN, or from the oscillator when F_IN is None."""
+# The PFD on fb and ref_out, with the top level's wires on its outputs, for the loop's timing.
+PFD_LOAD = """* PFD AS THE LOAD OF FB
+xpfd ref_out fb up up_b dn dn_b up_s dn_s vdd_tspc 0 pfd
+cwup up 0 3f
+cwupb up_b 0 3f
+cwdn dn 0 3f
+cwdnb dn_b 0 3f
+cwups up_s 0 4f
+cwdns dn_s 0 4f
+"""
+
+
+def chain_deck(f_in, stop, release, pfd_load=False):
+    """The chain from the tank source at F_IN, or from the oscillator when F_IN is None. With
+    PFD_LOAD the PFD loads fb and ref_out as in the top level, for the loop's timing."""
     period = 1 / F_REF
     saved = " ".join([f"v({node})" for node in NODES + PROBES] +
                      [f"i(vdd_{name})" for name in SUPPLIES] + ["i(vref8)", "i(vref4)"])
@@ -98,7 +111,7 @@ xwdiv4n div4_n 0 cparasitic c=6f
 xwclk2g clk2g 0 cparasitic c=3f
 xwfb fb 0 cparasitic c=4f
 xwref ref_out 0 cparasitic c=8f
-
+{PFD_LOAD if pfd_load else ""}
 * REFERENCE AND RESET
 vref ref_out 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p {period / 2 - 50e-12} {period})
 vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 30e-12} 0)
@@ -112,11 +125,11 @@ wrdata chain.dat {saved}
 """
 
 
-def run_chain(corner, f_in, name):
+def run_chain(corner, f_in, name, pfd_load=False):
     """Simulate the chain at F_IN, or from the oscillator when F_IN is None, for its waveforms."""
     release = RELEASE if f_in is not None else VCO_RELEASE
     stop = release + 7 * 32 / (f_in or F_IN) + 1e-9
-    run = spice.run(corner, name, chain_deck(f_in, stop, release), includes=[STDCELLS])
+    run = spice.run(corner, name, chain_deck(f_in, stop, release, pfd_load), includes=[STDCELLS])
     table = run.table("chain.dat", COLUMNS)
     if table["time"][-1] < stop * 0.999:
         raise spice.SimulationError(f"{name}: transient stopped at {table['time'][-1]:.3g} s")
@@ -238,8 +251,9 @@ def chain_delay_ps(corner):
 
 def loop_timing(corner):
     """Tank-to-fb and tank-to-fbq delays and the 10-90 % rise time of fb, for the loop's
-    behavioural divider."""
-    table = run_chain(corner, F_IN, "chain_8g0")
+    behavioural divider. fb carries the PFD's input as in the top level (review R31: the first
+    fit had only the wire, and fb then came later in the transistor loop than in the fit)."""
+    table = run_chain(corner, F_IN, "chain_loop", pfd_load=True)
     vdd = corner.vdd
     to_fb = traced_delay(table, vdd, "fb")
     after = table["time"][-1] - SETTLED

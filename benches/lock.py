@@ -773,7 +773,13 @@ def run_transistor(corner, preset, trim, settled):
     per_cycle = np.diff(charges)
     _, fb_offsets = cycle_offsets(table, half, refs[0], refs[-1] + 1e-12)
     tank_now = float(np.mean(offsets[last]))
-    pump_shift = float(np.mean(per_cycle[last])) / preset["icp_a"]
+    # The pump's net charge a cycle over g, its slope at the balance code on the pfd bench: with
+    # the PFD of the shared reset g is about 2.4 times Icp, so dividing by Icp would put the
+    # settled point 2.4 times too far from the tank's offset.
+    gain = preset["balance"]["charge_gain_local_fc_per_ps"] * 1e-15 / 1e-12
+    if not gain > 0:
+        raise measure.MeasureError(f"the pump's charge slope at the balance code is {gain:.3g} C/s")
+    pump_shift = float(np.mean(per_cycle[last])) / gain
     settled_offset = tank_now - pump_shift
     result["tank_offset_ps"] = tank_now * 1e12
     result["pump_offset_ps"] = -pump_shift * 1e12

@@ -16,13 +16,13 @@ XRLD2 up_delayed_late_1 up_delayed_late_2 vss rppd w=0.5u l=0.5u                
 XRLD3 up_delayed_late_2 up_delayed_late_3 vss rppd w=0.5u l=0.5u                                                                    $ as XRLD1
 XRLD4 up_delayed_late_3 up_delayed_late_4 vss rppd w=0.5u l=0.5u                                                                    $ as XRLD1
 XRLD5 up_delayed_late_4 up_delayed_late vss rppd w=0.5u l=0.5u                                                                      $ as XRLD1
-XCL1 up_delayed_late vss cap_cmim w=2.135u l=2.135u                                                                                 $ 7.2 fF behind the resistor delays this input
+XCL1 up_delayed_late vss cap_cmim w=2.09u l=2.09u                                                                                   $ 6.9 fF behind the resistor delays this input, 15.4 ps at typical
 XRLM1 dn_drive dn_dummy_late_1 vss rppd w=0.5u l=0.5u                                                                               $ dummy, the same segments into the other input
 XRLM2 dn_dummy_late_1 dn_dummy_late_2 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
 XRLM3 dn_dummy_late_2 dn_dummy_late_3 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
 XRLM4 dn_dummy_late_3 dn_dummy_late_4 vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
 XRLM5 dn_dummy_late_4 dn_dummy_late vss rppd w=0.5u l=0.5u                                                                          $ dummy segment
-XCL2 dn_drive vss cap_cmim w=2.135u l=2.135u                                                                                        $ dummy, the same capacitor ahead of the resistor
+XCL2 dn_drive vss cap_cmim w=2.09u l=2.09u                                                                                          $ dummy, the same capacitor ahead of the resistor
 
 * MUTEX LATE
 XML1 grant_up_b_late up_delayed_late vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ input pull-up, small to keep the input load light
@@ -58,13 +58,13 @@ XRED2 dn_delayed_early_1 dn_delayed_early_2 vss rppd w=0.5u l=0.5u              
 XRED3 dn_delayed_early_2 dn_delayed_early_3 vss rppd w=0.5u l=0.5u                                                                  $ as XRED1
 XRED4 dn_delayed_early_3 dn_delayed_early_4 vss rppd w=0.5u l=0.5u                                                                  $ as XRED1
 XRED5 dn_delayed_early_4 dn_delayed_early vss rppd w=0.5u l=0.5u                                                                    $ as XRED1
-XCE1 dn_delayed_early vss cap_cmim w=2.135u l=2.135u                                                                                $ 7.2 fF behind the resistor delays this input
+XCE1 dn_delayed_early vss cap_cmim w=1.94u l=1.94u                                                                                  $ 6.0 fF, -14.6 ps at typical; the early edge needs less than the late one (failure note on the window retune)
 XREM1 up_drive up_dummy_early_1 vss rppd w=0.5u l=0.5u                                                                              $ dummy, the same segments into the other input
 XREM2 up_dummy_early_1 up_dummy_early_2 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
 XREM3 up_dummy_early_2 up_dummy_early_3 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
 XREM4 up_dummy_early_3 up_dummy_early_4 vss rppd w=0.5u l=0.5u                                                                      $ dummy segment
 XREM5 up_dummy_early_4 up_dummy_early vss rppd w=0.5u l=0.5u                                                                        $ dummy segment
-XCE2 up_drive vss cap_cmim w=2.135u l=2.135u                                                                                        $ dummy, the same capacitor ahead of the resistor
+XCE2 up_drive vss cap_cmim w=1.94u l=1.94u                                                                                          $ dummy, the same capacitor ahead of the resistor
 
 * MUTEX EARLY
 XME1 grant_dn_b_early dn_delayed_early vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ input pull-up, small to keep the input load light

@@ -6,7 +6,8 @@ cases through the plan and reported only faults they could show. R1 to R12 came 
 round and were fixed in the plan before any circuit was drawn. S1 to S3 came from a second
 reading of the plan and the specification, with nothing simulated. R13 to R18 came from a review
 of the first transistor loop, R19 to R23 from a review of the revised plan, R24 from the
-loop model and the pfd bench, and R25 from a review of the second loop.
+loop model and the pfd bench, and R25 to R46 from a review of the second loop and of the trim
+in the sense path (rows here for the faults of the phase detector path built so far).
 
 Each row names the run or test that covers the fix. Where the part that will cover it is not
 built yet, the row says so, and the item stands in ``signoff/pending``.
@@ -236,19 +237,77 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - The balance trim puts the loop where ``lead`` flips, 21 to 40 ps from zero phase error at
        the PFD, while the first pfd bench read the lock window as centred on zero.
      - high
-     - Not fixed yet. That reading was wrong: the window's samplers flip together near the
-       ``lead`` flip, so the window has no width (R25). A window of two arbiters on the sign
-       flop's own inputs, centred on its decision point by construction, is not landed yet.
-     - ``pfd`` bench ``window_late_ps`` and ``window_early_ps``, measured from the ``lead`` flip
+     - The window's two arbiters sit on the sense outputs that the flop reads, so the window is
+       centred on the flop's decision point by construction. The earlier reading of a window
+       twice too wide and centred on zero was wrong, because the two samplers flipped together
        (R25).
+     - ``pfd`` bench ``window_late_ps`` and ``window_early_ps``, measured from the ``lead``
+       flip (R25).
    * - R25
      - The lock window has no width: ``early`` and ``late`` flip together, and the bench negated
        the early edge.
      - high
-     - The bench reports each edge less the ``lead`` flip, signed as found, with a unit test in
-       both orders. The window's redesign is not landed yet.
-     - ``pfd`` bench: late edge 1.5, 3.0 and 1.6 ps and early edge 1.5, 0.0 and 1.6 ps from the
-       ``lead`` flip at typical, slow and fast, read from the CI-like run of commit 81cb04a with
-       the early edge signed from the flip. Every window row but ``window_late_high``,
-       ``window_early_low`` and ``window_early_samples_low`` misses and stands in the pending
-       list; those three are met only because the window has no width.
+     - Two NAND-mutex arbiters of the sign flop's design on ``up_s`` and ``dn_s``, each with an
+       rppd and cap_cmim delay on one input and a matched dummy on the other. The bench reports
+       each edge less the ``lead`` flip, signed as found, with a unit test in both orders.
+     - ``pfd`` bench (``signoff sim`` at each corner, schematic): late edge 15.4, 17.4 and
+       11.9 ps and early edge -14.6, -16.6 and -12.1 ps from the ``lead`` flip at typical, slow
+       and fast. The late edge at fast misses 12 ps by 0.1 ps and stands in the pending list
+       (failure note on the window retune).
+   * - R26
+     - The PFD's reset has no delay, so the trailing pulse is partial and the charge slope
+       falls to a third near balance.
+     - high
+     - Two inverters of delay in the reset, a reset stack built in both orders on each side so
+       both pulses end alike, and latched, buffered sense outputs.
+     - ``pfd`` bench at typical, slow and fast: overlap 69.1, 95.0 and 50.9 ps, swing 0.956,
+       0.953 and 0.958 of the supply (row ``pfd_swing``), largest balance step 0.85, 1.19 and
+       0.77 ps (row ``balance_step``, met at typical and fast; at slow it rests on the
+       staircase's resolution). The local charge slope over ±30 ps is 0.26 to 1.50 of its mean
+       against the 0.7 to 1.3 rows, which stand in the pending list (R43).
+   * - R27
+     - The pfd bench drives and loads the PFD unlike the loop.
+     - medium
+     - The top level's wire loads on every PFD output, the sense outputs and the logic inputs,
+       and the pump's own gates.
+     - Partly: the bench still drives ``ref`` and ``fb`` through two bench inverters, and the
+       residual is computed from the code-0 staircase and the trim currents. The drive from the
+       shaper and divider stages, with the residual simulated at the found code, comes with the
+       bisection bench (R40).
+   * - R31
+     - The lock bench fits the chain delay to ``fb`` with 4 fF on ``fb`` instead of the PFD.
+     - high
+     - The chain run that gives the loop's timing carries the PFD on ``fb`` and ``ref_out``, with
+       the top level's wires on its outputs. The rest of the lock bench's fit is the lock proof
+       issue's.
+     - ``lock`` bench at typical (``signoff sim``, schematic): ``fit_error_ps`` 1.75 ps against
+       6.8 ps with only the wire, and ``lock_typical`` met (failure note on the lock bench with
+       the shared-reset PFD).
+   * - R40
+     - The pfd samples were budgeted at a quarter of their cost.
+     - medium
+     - Every flip found by bisection, samples at typical only.
+     - Not built yet. The staircase bench costs 294, 304 and 287 CPU s at typical, slow and fast
+       with the present PFD, against the 4 CPU minute goal.
+   * - R41
+     - A 2 ps sigma window fails its sample rows about 94 % of the time.
+     - medium
+     - Arbiters sized for about 1 ps sigma, RC and threshold chosen together.
+     - Not met: the late and early edges spread by about 3.5 ps one sigma over the ten
+       fixed-seed samples (pfd bench, ``--samples 10``). The sample rows stand in the pending
+       list (failure note on the window arbiters' mismatch).
+   * - R43
+     - The bandwidth budget left out the pump's charge slope.
+     - medium
+     - The slope at the operating point held within 0.9 to 1.1 of Icp, and the model's
+       bandwidth computed with the measured slope.
+     - Not met: ``pfd`` bench ``charge_gain_ratio`` 2.37, 2.18 and 2.38 at typical, slow and fast
+       against 0.9 to 1.1 (pending). The lock bench's transistor run now turns the pump's net
+       charge into time with that slope. The pump is a later part (failure note on the pump's
+       net charge gain).
+   * - R44
+     - A delayed sense edge can pass the end of the other sense pulse.
+     - high
+     - Sense latches set on each side's set edge and cleared after the falling reference edge.
+     - The latches are built. Their row ``sense_monotonic`` comes with the balance trim in the
+       sense path, which it guards.

@@ -25,10 +25,11 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
-The pfd bench's balance rows come from CI's `signoff run` on a clean clone of the commit that
-locked the loop at typical, and the lock bench's CPU from CI's run of the commit that took the
-model's β, landing offset and divider delays from the benches; the lock figures of those runs
-equal the `signoff sim` runs to the printed digits. The model rows come from the behavioural loop (`model` bench), whose
+The pfd rows and the typical lock column come from `signoff sim` runs of this commit's PFD (the
+shared reset with sense latches, the window arbiters on its sense outputs), the lock run at
+typical alone beside the pfd bench's sample runs. The slow and fast lock columns are still those
+of the previous PFD (runs named in `doc/datasheet.md`); this PFD's lock bench has not been run
+there outside CI. The model rows come from the behavioural loop (`model` bench), whose
 parameters come from block benches run on the schematic at the same corner, and the logic row
 from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -41,17 +42,22 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
 | pump mismatch, worst of 10 samples (%) | at most 3 | 2.44 | 2.13 | 2.42 | cp |
-| pump balance less `lead` flip, balance code 0 (ps) | | -18.9 | -27.4 | -11.8 | pfd |
-| the same, 10 mismatch samples at typical (ps) | | -30.95 to -11.73, mean -20.3, sigma 6.5 | | | pfd |
-| balance residual at the searched code (ps) | -1.5 to 1.5 | 0.03 | 0.35 | 0.06 | pfd |
-| the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.50 | | | pfd |
-| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (1.07 ps moved at the fourth check) | 0 (0.052 ps) | lock |
-| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 0 | lock |
-| static phase error after trim (ps) | at most 10 | 4.52 | 26.6, not met | 33.1, not met | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -44.4 | -19.2, not met | -16.8, not met | lock |
-| power in the transistor run (mW) | at most 35 | 12.47 | 8.85 | 16.6 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 18, 22, 27, 11 (78) | 17, 23, 26, 9 (75) | 19, 14, 26, 16 (75) | lock |
+| up/dn overlap at zero error (ps) | at most 100 | 69.1 | 95.0 | 50.9 | pfd |
+| lower peak of up and dn at zero error (share of VDD) | at least 0.9 | 0.956 | 0.953 | 0.958 | pfd |
+| `lead` flip point (ps) | -1 to 1 | 8.13, not met | 12.13, not met | 5.63, not met | pfd |
+| lock window edges less the `lead` flip (ps) | -18 to -12, 12 to 18 | -14.6, 15.4 | -16.6, 17.4 | -12.1, 11.9 (late not met) | pfd |
+| pump balance less `lead` flip, balance code 0 (ps) | | -6.30 | -11.39 | -2.76 | pfd |
+| the same, 10 mismatch samples at typical (ps) | | -14.0 to 4.8, mean -6.4, sigma 6.5 | | | pfd |
+| balance residual at the searched code (ps) | -1.5 to 1.5 | 0.05 | 0.23 | 0.28 | pfd |
+| the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.30 | | | pfd |
+| net charge slope at the found code over Icp | 0.9 to 1.1 | 2.37, not met | 2.18, not met | 2.38, not met | pfd |
+| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met (previous PFD) | 0, not met (previous PFD) | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (previous PFD: 1.07 ps moved at the fourth check) | 0 (previous PFD: 0.052 ps) | lock |
+| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 (previous PFD) | 0, 0 (previous PFD) | lock |
+| static phase error after trim (ps) | at most 10 | 4.03 | 26.6, not met (previous PFD) | 33.1, not met (previous PFD) | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -19.2, not met (previous PFD) | -16.8, not met (previous PFD) | lock |
+| power in the transistor run (mW) | at most 35 | 12.62 | 8.85 (previous PFD) | 16.6 (previous PFD) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 11, 14, 15, 10 (50) | 17, 23, 26, 9 (75, previous PFD) | 19, 14, 26, 16 (75, previous PFD) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -75,15 +81,21 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The lock columns come from one `signoff sim signoff/canlock.toml lock --corner CORNER` run at
+The typical lock column comes from one `signoff sim signoff/canlock.toml lock --corner typical`
+run of this commit. The slow and fast columns come from runs of the previous PFD: one run at
 each corner of the commit that lowered the settling run's start by the pump's enable kick, made
 with the three corners side by side, and at slow of the commit that took the pump code from the
-logic's table; CI's `signoff run` of the commit that gave the benches beside the lock bench 120
-minutes gave the same figures.
+logic's table.
 
-The loop locks at typical: the settling run settles 399 ns after the pump is enabled (0.032 ps
-moved in its fourth 100 ns), and the transistor run counts right, corrects, and settles 4.5 ps
-from the pulse with a -44.4 dBc spur. Enabling the pump puts about 3.4 fC into the filter, which
+With this PFD the loop locks at typical: the settling run settles 399 ns after the pump is
+enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts right, corrects,
+and settles 4.0 ps from the pulse (tank 0.5 ps, pump 3.5 ps) with a -54.9 dBc spur. The chain
+delay to `fb` is now fitted with the PFD on `fb` (review R31), which brought the transistor
+run's `fb` to 1.75 ps of the settling run's against 6.8 ps with only the wire, and the pump's
+net charge a cycle is turned into time with its slope at the balance code (2.4 times Icp) rather
+than Icp; with only the PFD changed, the same bench read 32.1 ps and missed `lock_typical`
+(failure note on the lock bench with the shared-reset PFD). The remarks below on slow and fast
+are the previous PFD's. Enabling the pump puts about 3.4 fC into the filter, which
 the type-I loop removes on a time constant near 1 us; the settling run now starts lower by the
 kick read in the balance run, which brought the settling from the eighth check to the fourth at
 typical. At slow, with the pump code now taken from the logic's per-band table (code 1 in band

@@ -27,26 +27,29 @@ behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corne
 
 The lock bench is the specification's two-run form. Figures come from one
 `signoff sim signoff/canlock.toml lock --corner CORNER` run at each corner, on the schematic;
-each row names the run that made it.
+each row names the run that made it. The typical column is the run of the PFD with the shared
+reset and sense latches, with the chain delay fitted with the PFD on `fb` and the pump's charge
+turned into time with its slope at the balance code; the slow and fast columns are still the
+previous PFD's runs, and the paragraphs below describe those.
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | band, pump code (the logic's per-band table) | block benches | 4, 1 | 4, 1 | 4, 1 | |
-| delay code kept, correction from reset code 32 | settling (trim) | 25, -7 | 37, +5 | 43, +11 | |
+| delay code kept, correction from reset code 32 | settling (trim) | 35, +3 | 37, +5 | 43, +11 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
-| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -43, -90, -81 | -64, -120, -106 | -27, -52, -52 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.017 | -0.032 | +0.039 | within half a unit (0.040, 0.026, 0.061) |
-| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.43 | 2.30 | 3.88 | |
+| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -14, -75, -66 | -64, -120, -106 | -27, -52, -52 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.068 | -0.032 | +0.039 | within half a unit (0.040, 0.026, 0.061) |
+| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.07 | 2.30 | 3.88 | |
 | settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 0 | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.032 | 1.07 | 0.052 | 0.05 |
-| static error in the settling run (ps) | settling | 6.98 | 4.82 | 9.94 | |
+| static error moved in the last 100 ns (ps) | settling | 0.040 | 1.07 | 0.052 | 0.05 |
+| static error in the settling run (ps) | settling | 6.55 | 4.82 | 9.94 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| static error where its own loop settles (ps) | transistor | 4.52 | 26.6 | 33.1 | at most 10 |
-| reference spur (dBc) | transistor | -44.4 | -19.2 | -16.8 | at most -40 |
-| supply power (mW) | transistor | 12.47 | 8.85 | 16.65 | at most 35 |
+| static error where its own loop settles (ps) | transistor | 4.03 | 26.6 | 33.1 | at most 10 |
+| reference spur (dBc) | transistor | -54.9 | -19.2 | -16.8 | at most -40 |
+| supply power (mW) | transistor | 12.62 | 8.85 | 16.65 | at most 35 |
 | locked | both | 1 | 0 | 0 | 1 |
-| wall time of the bench in CI's `signoff run`, beside the other benches (min) | all | 81 | 77 | 75 | |
+| wall time of the bench in CI's `signoff run`, beside the other benches (min) | all | 81 (previous PFD; 50 CPU minutes in this PFD's run) | 77 | 75 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -88,7 +91,8 @@ the filter held after the free start failed.
 
 At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump
 is enabled; without the lowered start it needed eight. The transistor run counts right and
-corrects, and its loop settles 4.52 ps from the pulse, where the spur is -44.4 dBc. At slow the
+corrects, and its loop settles 4.03 ps from the pulse (tank 0.49 ps, pump 3.53 ps), where the
+spur is -54.9 dBc. At slow the
 settling run moves by 1.6, 2.6, 1.5 and 1.1 ps in its four checks, and the transistor run started
 from it settles 26.6 ps off (tank 12.8 ps, pump 13.8 ps) with the wrong sign of correction. At
 slow the balance search spent its three runs with the net charge (-0.032 fC) still beyond half a
@@ -125,9 +129,9 @@ The lock time is nearly the same at every corner because every wait in the logic
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
 256 than band 4's (258.9). The model's lock run takes β, the landing offset and the divider
 delays from the pulse and divider benches that the same script runs at the corner. Its sign flop
-decides at zero phase error, while the transistor flop decides 21 to
-40 ps late and the transistor window has no width (pfd bench), so the model does not show the
-window's hits on the settled loop (listed in `signoff/pending`).
+decides at zero phase error, while the transistor flop decides 5.6 to 12.1 ps late with the
+window's edges about it (pfd bench), so the model's window sits about the wrong point (listed in
+`signoff/pending`).
 
 ## Control logic (logic bench)
 
@@ -206,71 +210,79 @@ codes have not been run with the trim.
 
 ## Phase detector and balance trim (pfd bench)
 
+Each side of the PFD sets an active-high state node through a PMOS stack on the falling edge of
+its own input inverter, while the side is armed. Once both sides are set, both are disarmed, and
+two inverters later an NMOS stack on each side resets both state nodes. Each side's reset stack is
+built in both orders, so both pulses end alike whichever input came last. `up` and `dn` hang on a
+buffer outside the reset loop. The set edge also sets a sense latch, which holds `up_s` or `dn_s`
+high until a short clear pulse after the falling reference edge, and the sign flop and the two
+window arbiters read only those sense outputs.
+
 The bench drives the PFD through two inverter stages and the top level's input wires, and the
 PFD drives the real charge pump and its bias into vctrl held at 0.6 V, with the sign flop and the
-lock window samplers as loads. A test cycle is one 4 ns reference cycle. A staircase of phase
-errors gives the pump's net charge in each cycle, a second run steps over the `lead` flip in
-0.25 ps steps both ways, and a third run reads the trim's steady current at every code with the
-pump idle and `cp_en` high. Figures from one `signoff sim signoff/canlock.toml pfd` run at each
-corner on the schematic, at pump current code 1.
+lock window as loads on the sense outputs. A test cycle is one 4 ns reference cycle. A staircase
+of phase errors gives the pump's net charge in each cycle, a second run steps over the `lead` flip
+in 0.25 ps steps both ways, and a third run reads the trim's steady current at every code with
+the pump idle and `cp_en` high. Figures from one `signoff sim signoff/canlock.toml pfd --samples 0`
+run at each corner on the schematic, at pump current code 1.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| up/dn overlap at zero error (ps) | 64.8 | 90.5 | 45.9 | at most 100 |
-| up crosses half supply after dn, zero error (ps) | 23.7 | 34.1 | 17.3 | |
-| `lead` flip point (ps) | 28.0 | 39.5 | 20.9 | within ±1 |
-| `lead` hysteresis (ps) | 0.25 | 0.25 | 0 | |
-| late edge less the `lead` flip (ps) | 1.5 | 3.0 | 1.6 | project row, 12 to 18 |
-| early edge less the `lead` flip (ps) | 1.5 | 0.0 | 1.6 | project row, -18 to -12 |
-| pump balance less `lead` flip, code 0 (ps) | -18.9 | -27.4 | -11.8 | |
-| balance code found by the search | -44 | -65 | -27 | |
-| residual at that code (ps) | 0.03 | 0.35 | 0.06 | proposed, within ±1.5 |
-| balance step at that code (ps) | 0.45 | 0.75 | 0.44 | |
-| largest balance step over all codes (ps) | 1.45 | 1.51 | 1.96 | proposed, at most 1 |
-| smallest balance step over all codes (ps) | 0.28 | 0.26 | 0.33 | |
+| up/dn overlap at zero error (ps) | 69.1 | 95.0 | 50.9 | at most 100 |
+| lower peak of up and dn at zero error (share of VDD) | 0.956 | 0.953 | 0.958 | project row, at least 0.9 |
+| up crosses half supply after dn, zero error (ps) | 10.4 | 15.1 | 7.3 | |
+| `lead` flip point (ps) | 8.13 | 12.13 | 5.63 | within ±1 |
+| `lead` hysteresis (ps) | 0 | 0 | 0 | |
+| late edge less the `lead` flip (ps) | 15.4 | 17.4 | 11.9 | project row, 12 to 18 |
+| early edge less the `lead` flip (ps) | -14.6 | -16.6 | -12.1 | project row, -18 to -12 |
+| pump balance less `lead` flip, code 0 (ps) | -6.30 | -11.39 | -2.76 | |
+| balance code found by the search | -20 | -38 | -9 | |
+| residual at that code (ps) | 0.05 | 0.23 | 0.28 | project row, within ±1.5 |
+| balance step at that code (ps) | 0.33 | 0.36 | 0.34 | |
+| largest balance step over all codes (ps) | 0.85 | 1.19 | 0.77 | project row, at most 1 |
+| local charge slope at the found code (fC/ps) | 0.238 | 0.142 | 0.362 | |
+| pump current Icp (uA) | 100.5 | 65.2 | 152.3 | |
+| that slope over Icp | 2.37 | 2.18 | 2.38 | project rows, 0.9 to 1.1 |
+| least and largest local slope over ±30 ps, over its mean | 0.48, 1.43 | 0.26, 1.50 | 0.61, 1.47 | project rows, 0.7 and 1.3 |
 | trim unit (nA) | 20.07 | 13.04 | 30.49 | |
-| net charge slope beyond the 1 ps steps (fC/ps) | 0.159 | 0.103 | 0.234 | |
-| trim range at that slope (ps) | -64.6 to 64.0 | -65.0 to 64.7 | -66.6 to 66.1 | |
-| bench CPU, three corners side by side (s) | 380 | 386 | 345 | |
+| trim range at the outer slope (ps) | -65.7 to 65.2 | -62.2 to 61.9 | -72.3 to 71.7 | |
+| bench CPU, three corners and a lock run side by side (s) | 294 | 304 | 287 | |
 
 `lead` high means `fb` is late of the sign flop's decision point. The search sets the bits of
 `bal` from the MSB down and keeps a bit when `lead` is high, because a higher code adds current
 into vctrl and moves the balance point earlier. The bench takes the loop as settled at the
 pump's balance point for each code, from the staircase's net charge and the trim current, so it
-needs no closed loop. A short staircase with the trim held at code -45 at typical put the
-balance point at 28.79 ps, 0.33 ps later than the bench's 28.46 ps for that code, so the
-emulation holds to about a third of a picosecond there.
+needs no closed loop. It still drives `ref` and `fb` through two bench inverters rather than the
+shaper's and divider's output stages, and reads the residual from the code-0 staircase and the
+trim currents (design review R27, R40).
 
-The largest balance step misses 1 ps at every corner, although the unit is 0.80 ps of Icp over a
-reference cycle. The step lies at the untrimmed balance point itself, where the net charge a
-cycle rises by only 0.054 fC/ps at typical, 0.038 at slow and 0.060 at fast, against 0.1 to
-0.36 fC/ps elsewhere on the staircase. At the code the search finds, the step is at most 0.75 ps.
-`lead` flips 21 to 40 ps late, because with the pump's real gate loads and the top level's
-input wires the PFD's `up` output reaches half supply well after `dn` and only 78 % of the
-supply at zero error.
+The reset reaches the rail at zero error, and the dip of the net charge near balance that made
+the balance step exceed 1 ps at every corner is gone. The slope peaks at balance instead, at 2.2
+to 2.4 times Icp, because the PFD's short pulses are not square at the pump's switches (failure
+note on the pump's net charge gain). The pump is a later part of the phase detector issue. At
+slow the largest balance step, 1.19 ps, lies on one 1 ps step of the staircase that rises by
+only 0.034 fC; single steps scatter by up to 0.03 fC between runs that change no pump node, so
+that figure rests on the staircase's resolution.
 
-The lock window has no width (design review R25). Its two samplers flip together within 3 ps of
-the `lead` flip, so `early` and `late` are complements, and the transistor loop settled at the
-flip would see a hit every cycle. The first bench read the early edge on the negated phase error
-and printed a window centred on zero and twice too wide, which was wrong. The edges above are
-measured from the `lead` flip and signed as found, re-read from the CI-like run of commit 81cb04a
-(the same pfd bench and cells) with that sign. The window rows stand in `signoff/pending`.
+The window's two arbiters sit on the sense outputs, so the window is centred on the sign flop's
+decision point. Its capacitors were set apart for this PFD (failure note on the window retune).
+The late edge at fast misses 12 ps by 0.1 ps, and it spreads 5.5 ps over the corners against the
+6 ps that the rows allow, on the bench's 1 ps steps. The first bench read the early edge on the
+negated phase error (design review R25).
 
-On the ten fixed-seed mismatch samples at typical (`--samples 10`), the untrimmed balance less
-the `lead` flip has a mean of -20.3 ps and a standard deviation of 6.5 ps (-31.0 to -11.7 ps),
-and the search ends on codes -24 to -67.
+On the ten fixed-seed mismatch samples at typical (`signoff sim ... pfd --corner typical
+--samples 10`, schematic), the untrimmed balance less the `lead` flip has a mean of -6.4 ps and a
+standard deviation of 6.5 ps (-14.0 to 4.8 ps), and the search ends on codes -38 to 17.
 
 | figure over the ten samples | least | greatest | limit |
 |---|---|---|---|
-| pump balance less `lead` flip, code 0 (ps) | -31.0 | -11.7 | |
-| `lead` flip point (ps) | 6.6 | 51.3 | |
-| late edge less the `lead` flip (ps) | -17.75 | 18.5 | project row, 12 to 18 |
-| early edge less the `lead` flip (ps) | -9.75 | 21.9 | project row, -18 to -12 |
-| residual at the found code (ps) | 0.03 | 0.50 | proposed, within ±1.5 |
-| balance step at the found code (ps) | 0.26 | 0.68 | |
-| largest balance step over all codes (ps) | 0.83 | 15.9 | proposed, at most 1 |
+| pump balance less `lead` flip, code 0 (ps) | -14.0 | 4.8 | |
+| `lead` flip point (ps) | -8.9 | 17.4 | |
+| late edge less the `lead` flip (ps) | 9.1 | 19.6 | project row, 12 to 18 |
+| early edge less the `lead` flip (ps) | -22.9 | -11.9 | project row, -18 to -12 |
+| residual at the found code (ps) | 0.01 | 0.30 | project row, within ±1.5 |
+| balance step at the found code (ps) | 0.26 | 0.55 | |
+| largest balance step over all codes (ps) | 0.74 | 1.02 | |
 
-Sample 2 stopped in that run, because its net charge stays flat within 1e-5 fC from 19 to 24 ps
-and the bench then required a strict rise. The bench now reads such falls as flat, and the
-sample's figures above come from that run's own simulation outputs read again by the final bench
-code.
+The window edges spread by 3.4 ps (late) and 3.7 ps (early) one sigma over the samples, against
+the 1 ps aimed at (design review R41), so the sample rows stand in `signoff/pending`.
