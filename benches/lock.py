@@ -4,6 +4,7 @@ dividers, then ten reference cycles of the whole transistor loop started in lock
 
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -644,7 +645,7 @@ def run_settle(corner, preset, trim, prediction):
 T_STARTS = ({"filter_at_op": False, "rshunt": "1e9"}, {"filter_at_op": True, "rshunt": "1e12"})
 
 
-def transistor_deck(corner, preset, trim, settled, start=T_STARTS[0]):
+def transistor_deck(corner, preset, trim, settled, start=T_STARTS[0], nodesets=""):
     vdd = corner.vdd
     half = vdd / 2
     controls = (step_source("rst", "rst", vdd, [(0, 1), (T_RELEASE, 0)])
@@ -678,7 +679,7 @@ Cclk_wire clk_out 0 100f
 
 * a leak from every node for the operating point (T_STARTS)
 .options method=trap rshunt={start['rshunt']}
-"""
+{nodesets or ""}"""
     # The tank's nodes are held at its crossing level for the operating point (with the tank
     # free, or held 0.2 V apart by .ic, every stepping and the transient fallback failed at some
     # balance codes), and a 100 fC kick across the tank starts it. The filter nodes are held at
@@ -692,6 +693,8 @@ Cclk_wire clk_out 0 100f
     circuit += hold_lines(nodes, release=T_START - T_FREE, at_op=start["filter_at_op"],
                           moved={node: kick_start(preset, value, kick)
                                  for node, value in nodes.items()})
+    if nodesets is None:
+        return circuit
     period_guess = 1 / F_OSC
     control = f"""
 .control
@@ -729,11 +732,53 @@ wrdata loop.txt {' '.join(LOOP_SAVED)}
     return circuit + control, end
 
 
+# how ngspice reports a DC analysis that found no operating point
+NO_OP = re.compile(r"timestep too small|operating point|gmin stepping|source stepping", re.IGNORECASE)
+
+
+def dc_nodesets(corner, name, circuit):
+    """The operating point of CIRCUIT from ngspice's DC analysis, as .nodeset lines.
+
+    At fast, with the PFD of the shared reset, the transient's own operating point failed every
+    stepping at both starts, and at the second its transient fallback ran for the whole hour,
+    while `op` on the same circuit and start converged by source stepping in 13 s. Given that
+    solution's node voltages as nodesets, the transient's operating point converged in its
+    first iterations (failure note on the transistor run at fast). The nodesets only start
+    ngspice's Newton iterations; the transient still solves its own operating point. Device
+    internal nodes and branch currents (names with a #) are left to ngspice."""
+    control = ".control\nset num_threads=1\nset width=400\nop\nprint all > op.values\n.endc\n"
+    run = spice.run(corner, name, circuit + control, includes=["cells/canlock.sp", STDCELLS],
+                    timeout=1800)
+    path = run.folder / "op.values"
+    if not path.is_file():
+        raise spice.SimulationError(f"{name}: no op.values")
+    lines = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0]:
+            continue
+        value = float(parts[2])
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{name}: {parts[0]} = {parts[2]} at the operating point")
+        lines.append(f".nodeset v({parts[0]})={value:.6e}")
+    if not lines:
+        raise spice.SimulationError(f"{name}: no node voltages in op.values")
+    return "* START STATE: the DC operating point (dc_nodesets)\n" + "\n".join(lines) + "\n"
+
+
 def run_transistor(corner, preset, trim, settled):
     half = corner.vdd / 2
     for index, start in enumerate(T_STARTS):
-        deck, end = transistor_deck(corner, preset, trim, settled, start)
         name = "transistor_loop" if index == 0 else f"transistor_loop_{index}"
+        circuit = transistor_deck(corner, preset, trim, settled, start, nodesets=None)
+        try:
+            nodesets = dc_nodesets(corner, name + "_op", circuit)
+        except spice.SimulationError as error:
+            # without the DC solution the transient tries its own steppings from nothing
+            if not NO_OP.search(str(error)):
+                raise
+            nodesets = ""
+        deck, end = transistor_deck(corner, preset, trim, settled, start, nodesets)
         try:
             run = spice.run(corner, name, deck, includes=["cells/canlock.sp", STDCELLS],
                             timeout=3600, paused=True)
@@ -745,7 +790,8 @@ def run_transistor(corner, preset, trim, settled):
     table = run.table("loop.txt", LOOP_COLUMNS)
     if table["time"][-1] < end - 1e-12:
         raise spice.SimulationError(f"transistor_loop stopped at {table['time'][-1] * 1e9:.1f} ns")
-    result = {"align_shift_ns": figures["align_shift_ns"], "t_start_state": float(index)}
+    result = {"align_shift_ns": figures["align_shift_ns"], "t_start_state": float(index),
+              "t_start_nodesets": float(nodesets.count(".nodeset"))}
 
     middles = pulse_middles(table, half, T_START, end)
     if middles.size < T_CYCLES:

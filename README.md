@@ -27,9 +27,10 @@ bias -> VCO, divider and pump currents, vmid
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
 The pfd rows and the typical lock column come from `signoff sim` runs of this commit's PFD (the
 shared reset with sense latches, the window arbiters on its sense outputs), the lock run at
-typical alone beside the pfd bench's sample runs. The slow and fast lock columns are still those
-of the previous PFD (runs named in `doc/datasheet.md`); this PFD's lock bench has not been run
-there outside CI. The model rows come from the behavioural loop (`model` bench), whose
+typical alone beside the pfd bench's sample runs, before the transistor run's start took the DC
+operating point's nodesets. The fast lock column comes from one `signoff sim` run at fast of
+this commit, and the slow column from the CI-like run of the previous commit (this PFD, the
+transistor run started without nodesets). The model rows come from the behavioural loop (`model` bench), whose
 parameters come from block benches run on the schematic at the same corner, and the logic row
 from the Verilator and Icarus benches of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -51,13 +52,13 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | balance residual at the searched code (ps) | -1.5 to 1.5 | 0.05 | 0.23 | 0.28 | pfd |
 | the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.30 | | | pfd |
 | net charge slope at the found code over Icp | 0.9 to 1.1 | 2.37, not met | 2.18, not met | 2.38, not met | pfd |
-| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met (previous PFD) | 0, not met (previous PFD) | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (previous PFD: 1.07 ps moved at the fourth check) | 0 (previous PFD: 0.052 ps) | lock |
-| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 (previous PFD) | 0, 0 (previous PFD) | lock |
-| static phase error after trim (ps) | at most 10 | 4.03 | 26.6, not met (previous PFD) | 33.1, not met (previous PFD) | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -19.2, not met (previous PFD) | -16.8, not met (previous PFD) | lock |
-| power in the transistor run (mW) | at most 35 | 12.62 | 8.85 (previous PFD) | 16.6 (previous PFD) | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 11, 14, 15, 10 (50) | 17, 23, 26, 9 (75, previous PFD) | 19, 14, 26, 16 (75, previous PFD) | lock |
+| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (0.99 ps moved at the fourth check) | 1 (at 299 ns) | lock |
+| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 1 | lock |
+| static phase error after trim (ps) | at most 10 | 4.03 | 21.6, not met | 9.86 | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -21.1, not met | -38.3, not met | lock |
+| power in the transistor run (mW) | at most 35 | 12.62 | 8.96 | 16.8 | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 11, 14, 15, 10 (50) | 16, 19, 19, 8 (62, in CI-like) | 16, 20, 18, 18 (72) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -82,10 +83,8 @@ schematic, and each names its run:
   static error, spur and power where its own loop settles.
 
 The typical lock column comes from one `signoff sim signoff/canlock.toml lock --corner typical`
-run of this commit. The slow and fast columns come from runs of the previous PFD: one run at
-each corner of the commit that lowered the settling run's start by the pump's enable kick, made
-with the three corners side by side, and at slow of the commit that took the pump code from the
-logic's table.
+run of the previous commit, the fast column from one such run at fast of this commit, and the
+slow column from the CI-like run of the previous commit.
 
 With this PFD the loop locks at typical: the settling run settles 399 ns after the pump is
 enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts right, corrects,
@@ -94,8 +93,9 @@ delay to `fb` is now fitted with the PFD on `fb` (review R31), which brought the
 run's `fb` to 1.75 ps of the settling run's against 6.8 ps with only the wire, and the pump's
 net charge a cycle is turned into time with its slope at the balance code (2.4 times Icp) rather
 than Icp; with only the PFD changed, the same bench read 32.1 ps and missed `lock_typical`
-(failure note on the lock bench with the shared-reset PFD). The remarks below on slow and fast
-are the previous PFD's. Enabling the pump puts about 3.4 fC into the filter, which
+(failure note on the lock bench with the shared-reset PFD). At fast the loop settles and the transistor run corrects to 9.86 ps, but one of its ten
+cycles miscounts fb or fbq and the spur is -38.3 dBc; at slow the settling run does not settle.
+The remarks below on slow and fast are the previous PFD's. Enabling the pump puts about 3.4 fC into the filter, which
 the type-I loop removes on a time constant near 1 us; the settling run now starts lower by the
 kick read in the balance run, which brought the settling from the eighth check to the fourth at
 typical. At slow, with the pump code now taken from the logic's per-band table (code 1 in band

@@ -75,9 +75,13 @@ search, and the pump's current. Then:
    kick read in the settling run, and codes. The dividers leave reset at 4 ns, the reference is
    aligned at 10 ns to the running tank with a 5 ps phase step, and pump and injection start at
    14 ns for ten reference cycles at a 2.5 ps step limit. Its operating point is found with the
-   filter free first, and with the filter held at its settled values if that fails. It reports the count, the correction (the tank's moves toward its lock point and
-   the pump's sign), and where its own loop settles: the tank's offset from the pulse plus the
-   pump's net charge a cycle over Icp, over the last five cycles. The spur is the sideband of
+   filter free first, and with the filter held at its settled values if that fails. For each
+   start a DC operating point (`op`) of the same circuit is run first and its node voltages are
+   given to the transient as nodesets, because at fast the transient's own steppings found no
+   operating point with this PFD while `op` did. It reports the count, the correction (the
+   tank's moves toward its lock point and the pump's sign), and where its own loop settles: the
+   tank's offset from the pulse plus the pump's net charge a cycle over its slope at the balance
+   code on the pfd bench, over the last five cycles. The spur is the sideband of
    `clk_out` over those cycles, scaled up where the settled offset is larger than the run's.
 
 ![Settling run at typical](lock_transient.png)

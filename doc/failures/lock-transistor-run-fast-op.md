@@ -11,13 +11,19 @@ run.
 
 ## Cause
 
-Not found. The PFD of the shared reset has more nodes that only a dynamic state or a weak keeper
-defines (the arm and set-stack nodes, the sense latches with their weak feedback, the clear
-pulse), and at fast, 1.26 V and -40 C, the design review's R48 already names such nodes as the
-cause of missing operating points elsewhere.
+The decks of that run, rerun by hand with ngspice at fast: the transient's operating point of
+the second start failed source stepping again, but `op` on the same circuit, with the same
+start and leak, converged by source stepping in 13 s (the first start's `op` failed, as its
+transient did, in 2.5 minutes). The circuit has a DC solution; ngspice's steppings for the
+transient's operating point do not reach it at fast, and the shared-reset PFD, with more nodes
+held only by a state or a weak keeper, made the last working start fail too. At the solution
+the PFD sits with its reference side set (`ref_out` high, `fb` low), a state of the latch that
+the steppings must find by chance.
 
-## Open
+## Fix
 
-Each such node of the PFD gets a DC path in the circuit (R48, crossings issue), and the bench
-tries the transistor run's start with the PFD's state nodes held by `.ic` at their idle levels,
-before this PFD lands.
+The lock bench runs `op` on each start's circuit first and gives its node voltages to the
+transient as `.nodeset` lines (`dc_nodesets` in the lock bench). With them the transient's
+operating point of the same deck converged in 3 s. The nodesets only start ngspice's
+iterations: the transient still solves its own operating point. Where `op` fails the start goes
+on without nodesets, as before, and the bench prints how many it used (`t_start_nodesets`).
