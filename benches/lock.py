@@ -422,9 +422,13 @@ def phase_before(table, times):
 
 
 def fb_counts(table, half, refs):
-    """fb edges between consecutive reference edges."""
+    """fb edges about each reference edge but the last, from half a cycle before it to half after.
+
+    In lock fb rises within picoseconds of the reference, so windows that start on the
+    reference edges put an fb edge into the previous cycle whenever fb leads by a picosecond,
+    and count 2 and 0 in a loop that divides right."""
     fb = rising(table, "fb", half)
-    return np.diff(np.searchsorted(fb, refs))
+    return np.diff(np.searchsorted(fb, refs - CYCLE / 2))
 
 
 # THE TWO RUNS
