@@ -87,11 +87,24 @@ def test_filter_charge_needs_samples():
 
 def test_fb_counts_find_a_missing_edge():
     time = np.arange(0, 16e-9, 1e-12)
-    fb = np.where((time % 4e-9) < 2e-9, 1.2, 0.0)
+    fb = np.where((time >= 0.4e-9) & ((time - 0.4e-9) % 4e-9 < 2e-9), 1.2, 0.0)
     fb[(time > 7.5e-9) & (time < 11e-9)] = 0.0
     refs = np.array([0.5e-9, 4.5e-9, 8.5e-9, 12.5e-9])
     counts = lock.fb_counts({"time": time, "fb": fb}, 0.6, refs)
-    assert list(counts) == [1, 0, 1]
+    # the edge that is missing, at 8.4 ns, belongs to the window about the third reference edge
+    assert list(counts) == [1, 1, 0]
+
+
+def test_fb_counts_take_edges_on_either_side_of_the_reference():
+    # In lock fb rises within picoseconds of the reference, on either side of it.
+    refs = np.arange(1, 11) * 4e-9
+    rises = refs + np.where(np.arange(10) % 3 == 0, -1e-12, 1e-12)
+    time = np.arange(0, 44e-9, 0.25e-12)
+    fb = np.zeros_like(time)
+    for rise in rises:
+        fb[(time >= rise) & (time < rise + 2e-9)] = 1.2
+    counts = lock.fb_counts({"time": time, "fb": fb}, 0.6, refs)
+    assert list(counts) == [1] * 9
 
 
 # PRESETS
