@@ -25,14 +25,15 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
-The pfd rows and the typical lock column come from `signoff sim` runs of this commit's PFD (the
-shared reset with sense latches, the window arbiters on its sense outputs), the lock run at
-typical alone beside the pfd bench's sample runs, before the transistor run's start took the DC
-operating point's nodesets. The fast lock column comes from one `signoff sim` run at fast of
-this commit, and the slow column from the CI-like run of the previous commit (this PFD, the
-transistor run started without nodesets). The model rows come from the behavioural loop (`model` bench), whose
-parameters come from block benches run on the schematic at the same corner, and the logic row
-from the Verilator and Icarus benches of the RTL.
+The pfd rows come from `signoff sim` runs of this PFD (the shared reset with sense latches, the
+window arbiters on its sense outputs). The lock columns come from the CI-like run of commit
+0fdcb85, whose lock bench counted fb from one reference edge to the next. The fast transistor
+run's fb edges fall within picoseconds of the reference edges, so that count gave one cycle 2
+edges and the next none. This commit counts fb in windows centred on the reference edges, and
+the same run's saved waveforms recounted so give one fb edge a cycle at every corner. The model
+rows come from the behavioural loop (`model` bench), whose parameters come from block benches
+run on the schematic at the same corner, and the logic row from the Verilator and Icarus benches
+of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
 
 | row | limit | typical | slow | fast | bench |
@@ -52,13 +53,13 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | balance residual at the searched code (ps) | -1.5 to 1.5 | 0.05 | 0.23 | 0.28 | pfd |
 | the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.30 | | | pfd |
 | net charge slope at the found code over Icp | 0.9 to 1.1 | 2.37, not met | 2.18, not met | 2.38, not met | pfd |
-| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
+| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 1 | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (0.99 ps moved at the fourth check) | 1 (at 299 ns) | lock |
-| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 0, 1 | lock |
+| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 1 | lock |
 | static phase error after trim (ps) | at most 10 | 4.03 | 21.6, not met | 9.86 | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -21.1, not met | -38.3, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.62 | 8.96 | 16.8 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 11, 14, 15, 10 (50) | 16, 19, 19, 8 (62, in CI-like) | 16, 20, 18, 18 (72) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 7, 9, 10, 7 (32) | 7, 8, 9, 4 (29) | 8, 8, 8, 8 (32) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -82,31 +83,24 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The typical lock column comes from one `signoff sim signoff/canlock.toml lock --corner typical`
-run of the previous commit, the fast column from one such run at fast of this commit, and the
-slow column from the CI-like run of the previous commit.
+The lock columns come from the CI-like run of commit 0fdcb85, with the fast transistor run's
+count recounted as said above.
 
-With this PFD the loop locks at typical: the settling run settles 399 ns after the pump is
-enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts right, corrects,
-and settles 4.0 ps from the pulse (tank 0.5 ps, pump 3.5 ps) with a -54.9 dBc spur. The chain
-delay to `fb` is now fitted with the PFD on `fb` (review R31), which brought the transistor
-run's `fb` to 1.75 ps of the settling run's against 6.8 ps with only the wire, and the pump's
-net charge a cycle is turned into time with its slope at the balance code (2.4 times Icp) rather
-than Icp; with only the PFD changed, the same bench read 32.1 ps and missed `lock_typical`
-(failure note on the lock bench with the shared-reset PFD). At fast the loop settles and the transistor run corrects to 9.86 ps, but one of its ten
-cycles miscounts fb or fbq and the spur is -38.3 dBc; at slow the settling run does not settle.
-The remarks below on slow and fast are the previous PFD's. Enabling the pump puts about 3.4 fC into the filter, which
-the type-I loop removes on a time constant near 1 us; the settling run now starts lower by the
-kick read in the balance run, which brought the settling from the eighth check to the fourth at
-typical. At slow, with the pump code now taken from the logic's per-band table (code 1 in band
-4, as at the other corners, where the corner's own Kvco had given code 0), the settling run still
-moves 1.07 ps in its fourth check, and the transistor run started from it settles 26.6 ps off
-(47.3 ps with code 0) and its correction is judged wrong. At fast the
-settling run moves 0.052 ps in its fourth check, just over the limit, and the whole transistor
-tank slips by a lock point within ten cycles. The reasons are listed in `signoff/pending` and in
-the notes under `doc/failures/`. In CI's run of the commit that gave the yielding benches 120
-minutes, the lock runs took 75 to 81 minutes of wall time, side by side with the other benches
-on 8 cores, over the plan's 30 CPU minutes a corner.
+With this PFD the loop locks at typical and fast. At typical the settling run settles 399 ns
+after the pump is enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts
+right, corrects, and settles 4.0 ps from the pulse (tank -0.5 ps, pump -3.5 ps) with a -54.9 dBc
+spur. The chain delay to `fb` is fitted with the PFD on `fb` (review R31), which brought the
+transistor run's `fb` to 1.75 ps of the settling run's against 6.8 ps with only the wire, and
+the pump's net charge a cycle is turned into time with its slope at the balance code (2.4 times
+Icp) rather than Icp (failure note on the lock bench with the shared-reset PFD). At fast the
+settling run settles at 299 ns and the transistor run corrects to 9.86 ps, but its fb sits
+11.6 ps from the settling run's balance point and the spur is -38.3 dBc. At slow the settling
+run moves 1.28, 2.26, 1.35 and 0.99 ps over its four checks, because enabling the pump puts
+about 3 fC into the filter, which the type-I loop removes on a time constant near 1 us. The
+transistor run started from it corrects with the wrong sign and settles 21.6 ps off. The reasons
+are listed in `signoff/pending` and in the notes under `doc/failures/`. The CI-like run took 31
+minutes for all of `signoff run`'s benches side by side on 8 cores, and 29 to 32 CPU minutes a
+lock corner.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop

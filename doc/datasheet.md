@@ -25,31 +25,32 @@ behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corne
 
 ## Whole loop
 
-The lock bench is the specification's two-run form. Figures come from one
-`signoff sim signoff/canlock.toml lock --corner CORNER` run at each corner, on the schematic;
-each row names the run that made it. The typical column is the run of the PFD with the shared
-reset and sense latches, with the chain delay fitted with the PFD on `fb` and the pump's charge
-turned into time with its slope at the balance code; the slow and fast columns are still the
-previous PFD's runs, and the paragraphs below describe those.
+The lock bench is the specification's two-run form. Its figures come from the CI-like run of
+commit 0fdcb85 (CI's steps on a fresh clone, `signoff run` with the three corners side by side),
+on the schematic, with the PFD of the shared reset and sense latches. That run counted fb from one
+reference edge to the next, and at fast, where fb rises within picoseconds of the reference, it
+found 2 edges in one cycle and none in the next. This commit counts fb in windows centred on the
+reference edges, and the fast row of the count is that run's saved waveform recounted so (failure
+note on the lock count's window).
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | band, pump code (the logic's per-band table) | block benches | 4, 1 | 4, 1 | 4, 1 | |
-| delay code kept, correction from reset code 32 | settling (trim) | 35, +3 | 37, +5 | 43, +11 | |
+| delay code kept, correction from reset code 32 | settling (trim) | 35, +3 | 27, -5 | 33, +1 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
-| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -14, -75, -66 | -64, -120, -106 | -27, -52, -52 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.068 | -0.032 | +0.039 | within half a unit (0.040, 0.026, 0.061) |
-| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.07 | 2.30 | 3.88 | |
-| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 0 | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.040 | 1.07 | 0.052 | 0.05 |
-| static error in the settling run (ps) | settling | 6.55 | 4.82 | 9.94 | |
-| right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 0 | 1 |
-| right correction | transistor | 1 | 0 | 0 | 1 |
-| static error where its own loop settles (ps) | transistor | 4.03 | 26.6 | 33.1 | at most 10 |
-| reference spur (dBc) | transistor | -54.9 | -19.2 | -16.8 | at most -40 |
-| supply power (mW) | transistor | 12.62 | 8.85 | 16.65 | at most 35 |
-| locked | both | 1 | 0 | 0 | 1 |
-| wall time of the bench in CI's `signoff run`, beside the other benches (min) | all | 81 (previous PFD; 50 CPU minutes in this PFD's run) | 77 | 75 | |
+| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -14, -75, -66 | -36, -105, -91 | -7, -51, -46 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.068 | -0.054 | -0.079 | within half a unit (0.040, 0.026, 0.061) |
+| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.07 | 2.49 | 3.58 | |
+| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 1, at 299 ns | 1 |
+| static error moved in the last 100 ns (ps) | settling | 0.040 | 0.99 | 0.043 | 0.05 |
+| static error in the settling run (ps) | settling | 6.55 | 2.87 | 9.08 | |
+| right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 (recounted) | 1 |
+| right correction | transistor | 1 | 0 | 1 | 1 |
+| static error where its own loop settles (ps) | transistor | 4.02 | 21.6 | 9.86 | at most 10 |
+| reference spur (dBc) | transistor | -54.9 | -21.1 | -38.3 | at most -40 |
+| supply power (mW) | transistor | 12.62 | 8.96 | 16.80 | at most 35 |
+| locked | both | 1 | 0 | 1 (recounted) | 1 |
+| bench CPU (min) | all | 32 | 29 | 32 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -86,23 +87,20 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The typical and fast figures come from one `signoff sim` run of the lock bench at each corner,
-with the three corners side by side, on the commit that lowered the settling run's start by the
-pump's enable kick; the slow figures from a `signoff sim` run of the commit that took the pump
-code from the logic's table. CI's `signoff run` of the commit that gave the benches beside the
-lock bench 120 minutes gave the same figures at every corner, and the wall times. At slow the transistor run found its operating point with the filter free, at fast with
-the filter held after the free start failed.
+The CI-like run took 31 minutes for every bench of `signoff run` side by side on 8 cores (38
+minutes for all of CI's steps). Every transistor run found its operating point from the DC
+operating point's nodesets, at slow with the filter free and at typical and fast with the filter
+held after the free start failed.
 
 At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump
-is enabled; without the lowered start it needed eight. The transistor run counts right and
-corrects, and its loop settles 4.03 ps from the pulse (tank 0.49 ps, pump 3.53 ps), where the
-spur is -54.9 dBc. At slow the
-settling run moves by 1.6, 2.6, 1.5 and 1.1 ps in its four checks, and the transistor run started
-from it settles 26.6 ps off (tank 12.8 ps, pump 13.8 ps) with the wrong sign of correction. At
-slow the balance search spent its three runs with the net charge (-0.032 fC) still beyond half a
-unit (0.026 fC); a fourth run would have taken code -105. At fast the settling run moves 0.105 ps in each of its first three checks and
-0.052 ps in the fourth, and the whole transistor tank drifts from the pulses and slips by one
-lock point within ten cycles, as in the previous commit's runs.
+is enabled. The transistor run counts right and corrects, and its loop settles 4.02 ps from the
+pulse (tank -0.49 ps, pump -3.53 ps), where the spur is -54.9 dBc. At fast the settling run
+settles at 299 ns, and the transistor run corrects and settles 9.86 ps from the pulse (tank
+-14.7 ps, pump 4.8 ps), inside the 10 ps row but with the spur at -38.3 dBc. Its fb sits 11.6 ps
+from the settling run's balance point (the fit error). At slow the settling run moves by 1.28,
+2.26, 1.35 and 0.99 ps over its four checks, and the transistor run started from it puts its
+first cycles' pump charge (-2.41 fC) against fb's offset, so it corrects with the wrong sign and
+settles 21.6 ps off (tank 13.0 ps, pump 8.7 ps).
 
 ## Loop model (model bench)
 

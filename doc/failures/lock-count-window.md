@@ -17,6 +17,7 @@ windows gave 1 1 1 1 2 1 1 1 1 1.
 
 Each window runs from half a cycle before a reference edge to half a cycle before the next, so
 the `fb` edge of a cycle falls in the middle of its window whichever side of the reference it
-is on. The same count on the fast run's table gives 1 in all ten windows (recounted offline
-from the saved table; the bench has not been rerun with the fix). The settling run's count uses
-the same windows.
+is on. The settling run's count uses the same windows. Recounted offline from the saved tables
+of the CI-like run of 0fdcb85, the fast transistor run gives 1 in all ten windows (1 1 1 1 2 1 1
+1 1 1 before), and the typical and slow transistor runs and all three settling runs give 1 in
+every window both ways.
