@@ -50,3 +50,30 @@ pulse of 60 to 100 ps in this kit (an FO1 inverter is about 30 ps) is still risi
 arrives, so the part of it that turns a switch on grows faster than its width at half supply.
 Neither driver form is kept; the pump part needs pulses that are square at the switches within
 the 100 ps overlap at slow.
+
+## Reset from the outputs, and why short pulses stay partial
+
+A third set of development runs at typical (the pfd bench's deck with the PFD, pump, sign flop and
+window, nine phase errors from -30 to +30 ps, schematic; not a committed bench) took the reset
+stacks' gates from `up` and `dn` instead of from the two reset inverters, so that the reset cannot
+start before the later output is high:
+
+| run | output branch from the state node | overlap (ps) | net charge slope over Icp, -30 to +30 ps |
+|---|---|---|---|
+| base | the branch of `cells/pfd.sp` (reset from the inverters) | 69.1 | 1.04 to 2.67 |
+| r2 | two inverters, 3.2/1.6 and 12/6 um | 107.4 | 1.53 to 2.01 |
+| r3 | two inverters, 1.6/0.8 and 8/4 um, 5 um set stack, 2.5 um reset stack | 144.4 | 1.40 to 1.76 |
+| r5 | four inverters, 0.6/0.3 to 7/3.5 um, 2 um reset stack | 200.8 | 1.09 to 1.20 |
+
+In r3 both state nodes fall together (within 0.1 ps), and their width difference moves 1.0 ps per
+picosecond of phase error, but `up` and `dn` fall up to 10 ps apart, in an order that follows the
+sign of the error: the side that set first has its middle node fully low when the reset comes and
+rises from there later than the side that set last, whose middle node is still falling. So the
+outputs' width difference moves about 1.4 ps per picosecond. Only a chain whose every node settles
+well within the pulse (r5) gives a charge near Icp, and its overlap is twice the limit.
+
+An inverter of 2/1 um driving four times its own gate width takes 63 ps at typical and 88 ps at
+slow in this kit (a development run of a chain with the cells' junction areas). A reset loop and an
+output branch of two stages each are then already near 100 ps at slow, so a PFD within the 100 ps
+overlap row gives pulses that are still moving when the reset comes, and the charge gain rows and
+the overlap row pull against each other. None of these runs is kept.
