@@ -72,7 +72,7 @@ rises from there later than the side that set last, whose middle node is still f
 outputs' width difference moves about 1.4 ps per picosecond. Only a chain whose every node settles
 well within the pulse (r5) gives a charge near Icp, and its overlap is twice the limit.
 
-An inverter of 2/1 um driving four times its own gate width takes 63 ps at typical and 88 ps at
+An inverter of 8/4 um driving one four times its width takes 63 ps at typical and 88 ps at
 slow in this kit (a development run of a chain with the cells' junction areas). A reset loop and an
 output branch of two stages each are then already near 100 ps at slow, so a PFD within the 100 ps
 overlap row gives pulses that are still moving when the reset comes, and the charge gain rows and
