@@ -27,11 +27,8 @@ bias -> VCO, divider and pump currents, vmid
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
 The pfd rows come from `signoff sim` runs of this PFD (the shared reset with sense latches, the
 window arbiters on its sense outputs). The lock columns come from the CI-like run of commit
-0fdcb85, whose lock bench counted fb from one reference edge to the next. The fast transistor
-run's fb edges fall within picoseconds of the reference edges, so that count gave one cycle 2
-edges and the next none. This commit counts fb in windows centred on the reference edges, and
-the same run's saved waveforms recounted so give one fb edge a cycle at every corner. The model
-rows come from the behavioural loop (`model` bench), whose parameters come from block benches
+f1d5569 (CI's steps on a fresh clone), whose lock bench counts fb in windows centred on the
+reference edges. The model rows come from the behavioural loop (`model` bench), whose parameters come from block benches
 run on the schematic at the same corner, and the logic row from the Verilator and Icarus benches
 of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -59,7 +56,7 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | static phase error after trim (ps) | at most 10 | 4.03 | 21.6, not met | 9.86 | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -21.1, not met | -38.3, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.62 | 8.96 | 16.8 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 7, 9, 10, 7 (32) | 7, 8, 9, 4 (29) | 8, 8, 8, 8 (32) | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 7, 9, 10, 7 (34) | 7, 8, 10, 4 (30) | 8, 9, 8, 9 (34) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
 | phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -83,8 +80,9 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The lock columns come from the CI-like run of commit 0fdcb85, with the fast transistor run's
-count recounted as said above.
+The lock columns come from the CI-like run of commit f1d5569. Its figures are those of the
+CI-like run of 0fdcb85, whose count put two fb edges in one cycle at fast (failure note on the
+lock count's window).
 
 With this PFD the loop locks at typical and fast. At typical the settling run settles 399 ns
 after the pump is enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts
@@ -98,9 +96,9 @@ settling run settles at 299 ns and the transistor run corrects to 9.86 ps, but i
 run moves 1.28, 2.26, 1.35 and 0.99 ps over its four checks, because enabling the pump puts
 about 3 fC into the filter, which the type-I loop removes on a time constant near 1 us. The
 transistor run started from it corrects with the wrong sign and settles 21.6 ps off. The reasons
-are listed in `signoff/pending` and in the notes under `doc/failures/`. The CI-like run took 31
-minutes for all of `signoff run`'s benches side by side on 8 cores, and 29 to 32 CPU minutes a
-lock corner.
+are listed in `signoff/pending` and in the notes under `doc/failures/`. The CI-like run took 35
+minutes for all of `signoff run`'s benches side by side on 8 cores (43 minutes for all of CI's
+steps), and the lock bench 30 to 34 CPU minutes a corner.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop

@@ -26,12 +26,11 @@ behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corne
 ## Whole loop
 
 The lock bench is the specification's two-run form. Its figures come from the CI-like run of
-commit 0fdcb85 (CI's steps on a fresh clone, `signoff run` with the three corners side by side),
-on the schematic, with the PFD of the shared reset and sense latches. That run counted fb from one
-reference edge to the next, and at fast, where fb rises within picoseconds of the reference, it
-found 2 edges in one cycle and none in the next. This commit counts fb in windows centred on the
-reference edges, and the fast row of the count is that run's saved waveform recounted so (failure
-note on the lock count's window).
+commit f1d5569 (CI's steps on a fresh clone, `signoff run` with the three corners side by side),
+on the schematic, with the PFD of the shared reset and sense latches. They are the figures of the
+CI-like run of 0fdcb85, except the fast count (and with it `locked`), which that run's bench took from one reference
+edge to the next and so found 2 fb edges in one cycle and none in the next (failure note on the
+lock count's window).
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -44,13 +43,13 @@ note on the lock count's window).
 | settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 1, at 299 ns | 1 |
 | static error moved in the last 100 ns (ps) | settling | 0.040 | 0.99 | 0.043 | 0.05 |
 | static error in the settling run (ps) | settling | 6.55 | 2.87 | 9.08 | |
-| right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 (recounted) | 1 |
+| right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 | 1 |
 | right correction | transistor | 1 | 0 | 1 | 1 |
 | static error where its own loop settles (ps) | transistor | 4.02 | 21.6 | 9.86 | at most 10 |
 | reference spur (dBc) | transistor | -54.9 | -21.1 | -38.3 | at most -40 |
 | supply power (mW) | transistor | 12.62 | 8.96 | 16.80 | at most 35 |
-| locked | both | 1 | 0 | 1 (recounted) | 1 |
-| bench CPU (min) | all | 32 | 29 | 32 | |
+| locked | both | 1 | 0 | 1 | 1 |
+| bench CPU (min) | all | 34 | 30 | 34 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -87,7 +86,7 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The CI-like run took 31 minutes for every bench of `signoff run` side by side on 8 cores (38
+The CI-like run took 35 minutes for every bench of `signoff run` side by side on 8 cores (43
 minutes for all of CI's steps). Every transistor run found its operating point from the DC
 operating point's nodesets, at slow with the filter free and at typical and fast with the filter
 held after the free start failed.

@@ -20,4 +20,5 @@ the `fb` edge of a cycle falls in the middle of its window whichever side of the
 is on. The settling run's count uses the same windows. Recounted offline from the saved tables
 of the CI-like run of 0fdcb85, the fast transistor run gives 1 in all ten windows (1 1 1 1 2 1 1
 1 1 1 before), and the typical and slow transistor runs and all three settling runs give 1 in
-every window both ways.
+every window both ways. The CI-like run of f1d5569, with these windows in the
+bench, gave `count_right = 1` at every corner.
