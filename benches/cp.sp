@@ -1,6 +1,6 @@
 * cp: charge pump current, up/down mismatch, net charge per cycle and off leakage
 
-.param upon=1 dnon=0 enon=1 code0=1 code1=0 vhold=0.6
+.param upon=1 dnon=0 enon=1 enend=1 code0=1 code1=0 vhold=0.6
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0 trim6=0 trim7=0
 .param width=100p edge=40p lag=40p period=4n
 
@@ -8,12 +8,13 @@
 * The dc values set the static sweeps. The pulses copy the PFD in lock, with equal 100 ps
 * pulses (at half swing) and the complements one inverter later. Each pulse starts at its dc
 * value, because ngspice takes that start value when a sweep point needs source stepping.
+* The enable steps from enon to enend 1 ns in.
 Vdd vdd 0 {vdd}
 Vup up 0 dc {vdd*upon} pulse({vdd*upon} {vdd*(1-upon)} 1n {edge} {edge} {width-edge} {period})
 Vupb up_b 0 dc {vdd*(1-upon)} pulse({vdd*(1-upon)} {vdd*upon} {1n+lag} {edge} {edge} {width-edge} {period})
 Vdn dn 0 dc {vdd*dnon} pulse({vdd*dnon} {vdd*(1-dnon)} 1n {edge} {edge} {width-edge} {period})
 Vdnb dn_b 0 dc {vdd*(1-dnon)} pulse({vdd*(1-dnon)} {vdd*dnon} {1n+lag} {edge} {edge} {width-edge} {period})
-Ven cp_en 0 {vdd*enon}
+Ven cp_en 0 dc {vdd*enon} pulse({vdd*enon} {vdd*enend} 1n 50p 50p 100n 200n)
 Vpreset preset 0 0
 Vicp0 icp0 0 {vdd*code0}
 Vicp1 icp1 0 {vdd*code1}
@@ -64,6 +65,8 @@ let charge = 0
 let charge_lo = 0
 let charge_mid = 0
 let charge_hi = 0
+let idle = 0
+let enable = 0
 
 * UP AND DOWN OVER THE WINDOW, EVERY CODE
 * Index 30 of the sweep is vctrl = 0.6 V.
@@ -129,6 +132,29 @@ foreach level 0.4 0.6 0.8
 end
 alterparam vhold = 0.6
 
+* IDLE CURRENT
+* Enabled with no pulse, trim at code 0.
+alterparam upon = 0
+alterparam dnon = 0
+reset
+dc vctrl 0.3 0.9 0.3
+let {$keep}.idle = vecmax(abs(i(vctrl)))
+
+* ENABLE CHARGE
+* vctrl held, no pulse, over the 16 ns after the enable.
+alterparam enon = 0
+alterparam enend = 1
+foreach level 0.3 0.6 0.9
+  alterparam vhold = $level
+  reset
+  tran 1p 17n 0 5p
+  meas tran qenable integ i(vctrl) from=1n to=17n
+  let q = 1e15 * abs(qenable)
+  let {$keep}.enable = {$keep}.enable + (q gt {$keep}.enable) * (q - {$keep}.enable)
+end
+alterparam vhold = 0.6
+alterparam enend = 0
+
 * OFF LEAKAGE, SWITCHES CLOSED AND OPEN
 * The balance trim at code 0 and at both ends, which must all put nothing into vctrl.
 alterparam code0 = 1
@@ -175,6 +201,9 @@ echo "mismatch_codes_pct = $&worst"
 echo "icp_ua = $&icp_ua"
 echo "icp_r_v = $&icp_r_v"
 echo "leak_na = $&leak_na"
+let idle_na = 1e9 * idle
+echo "idle_leak_na = $&idle_na"
+echo "enable_charge_fc = $&enable"
 echo "charge_fc = $&charge"
 echo "charge_vctrl04_fc = $&charge_lo"
 echo "charge_vctrl06_fc = $&charge_mid"

@@ -6,27 +6,37 @@ XMIb cp_en_b cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2
 
 * DOWN SOURCES
 XMNref ibias ibias vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 25 uA diode, half a unit
-XMNa nd ibias vss vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; base 50 uA unit, 0.17 V saturation for the window bottom
-XMNb nd ibias nsb vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; icp0 unit, as XMNa
+XMNa ns ibias vss vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; base 50 uA unit, 0.17 V saturation for the window bottom
+XMNb ns ibias nsb vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; icp0 unit, as XMNa
 XMNsb nsb icp0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; code switch, 4 mV drop
-XMNc nd ibias nsc vss sg13_lv_nmos w=12u l=2u ng=1 m=4 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; icp1 unit, twice XMNa
+XMNc ns ibias nsc vss sg13_lv_nmos w=12u l=2u ng=1 m=4 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; icp1 unit, twice XMNa
 XMNsc nsc icp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=4 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; twice XMNsb, same drop
 
 * UP SOURCE
 * One device for every code. The replica amplifier sets vbp for the coded down current.
-XMP pd vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 m=8 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; 200 uA at the window top, 640 um2 for matching
+XMP ps vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 m=8 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; 200 uA at the window top, 640 um2 for matching
+
+* SOURCE STEERING
+* cp_en moves the source currents between the switches and the dump node, so the sources never
+* leave saturation and no edge of a pulse passes through an enable gate.
+XMNe ns cp_en nd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 mV at 200 uA
+XMNo ns cp_en_b dump vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMNe, while disabled
+XMPe ps cp_en_b pd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 10 mV at 200 uA
+XMPo ps cp_en dump vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; as XMPe, while disabled
 
 * REPLICA
 * Half of the main sources with the same code switches, and half-size copies of the closed
-* steering switches, so the replica sees the drops of the main branch.
-XMRa rnd ibias vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNa
-XMRb rnd ibias rsb vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNb
+* enable and steering switches, so the replica sees the drops of the main branch.
+XMRa rns ibias vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNa
+XMRb rns ibias rsb vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNb
 XMRsb rsb icp0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; half of XMNsb, same finger width
-XMRc rnd ibias rsc vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNc
+XMRc rns ibias rsc vss sg13_lv_nmos w=12u l=2u ng=1 m=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; half of XMNc
 XMRsc rsc icp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; half of XMNsc
+XMRne rns vdd rnd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; half of XMNe
 XMNrx replica vdd rnd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; half of XMdn
 XMPrx replica vss rpd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; half of XMup
-XMPr rpd vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 m=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; half of XMP
+XMRpe rps vss rpd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; half of XMPe
+XMPr rps vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 m=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; half of XMP
 
 * REPLICA AMPLIFIER
 * The loads run at the current density of XMP, so the amplifier rests with amn near vbp and
@@ -47,24 +57,22 @@ XMB2 dump amn vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 m=2 ad=0.725p as=0.725p pd=5
 XCd dump vss cap_cmim w=36u l=36u ; 2 pF, holds the dump node through a pulse
 
 * SWITCH DRIVERS
-* Each side has one gate and one inverter, and the output switch takes the first edge on
-* both sides. up_b and dn are not connected, so each side takes its timing from one input
-* and the lag of the PFD complements only shifts the down side as a whole. A switch turns
-* over at a threshold that moves with vctrl, so the inverters are weak enough to give the
-* dump switches the edge shape of the output switches. Sizes are set on the net charge per
-* cycle.
-XMDua gup up vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u ; nand, set for charge balance
-XMDub gup cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; nand, static
-XMDuc gup up xup vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.522p as=0.522p pd=4.18u ps=4.18u ; nand, set for charge balance
-XMDud xup cp_en vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.522p as=0.522p pd=4.18u ps=4.18u ; nand, as XMDuc
-XMDue gupd gup vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.261p as=0.261p pd=2.38u ps=2.38u ; inverter, weak, close to the rise of gup
-XMDuf gupd gup vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u ; inverter, weak
-XMDda xdn dn_b vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=1 ad=1.595p as=1.595p pd=11.58u ps=11.58u ; nor, series pair, fast rise
-XMDdb gdn cp_en_b xdn vdd sg13_lv_pmos w=5.5u l=0.13u ng=1 ad=1.595p as=1.595p pd=11.58u ps=11.58u ; nor, series pair
-XMDdc gdn dn_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u ; nor, set for charge balance
-XMDdd gdn cp_en_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u ; nor, as XMDdc
-XMDde gdnd gdn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u ; inverter, weak
-XMDdf gdnd gdn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u ; inverter, weak, matches the fall of gdn
+* Two inverters from one PFD output to each output switch gate, so a pulse passes an even
+* number of stages on both sides and its width moves alike with the P to N strength ratio. Each
+* dump switch takes the complement of its own output switch's gate one inverter later, so both
+* sides make before break at the start of a pulse and break before make at its end.
+XMDu1p gup1 up_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; light load on the PFD output
+XMDu1n gup1 up_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; light load on the PFD output
+XMDu2p gup gup1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; drives XMup
+XMDu2n gup gup1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives XMup
+XMDu3p gupd gup vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives XMupd
+XMDu3n gupd gup vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives XMupd
+XMDd1p gdn1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMDu1p
+XMDd1n gdn1 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMDu1n
+XMDd2p gdn gdn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives XMdn
+XMDd2n gdn gdn1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives XMdn
+XMDd3p gdnd gdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives XMdnd
+XMDd3n gdnd gdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; drives XMdnd
 
 * STEERING SWITCHES
 * The switches are kept small for little channel charge. Near the window end where a switch
