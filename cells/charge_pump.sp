@@ -63,14 +63,14 @@ XCd dump vss cap_cmim w=36u l=36u ; 2 pF, holds the dump node through a pulse
 * sides make before break at the start of a pulse and break before make at its end.
 XMDu1p gup1 up_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; light load on the PFD output
 XMDu1n gup1 up_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; light load on the PFD output
-XMDu2p gup gup1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; drives XMup
-XMDu2n gup gup1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives XMup
-XMDu3p gupd gup vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives XMupd
-XMDu3n gupd gup vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives XMupd
+XMDu2p gup gup1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; drives XMup
+XMDu2n gup gup1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives XMup
+XMDu3p gupd gup vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives XMupd
+XMDu3n gupd gup vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives XMupd
 XMDd1p gdn1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as XMDu1p
 XMDd1n gdn1 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; as XMDu1n
-XMDd2p gdn gdn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives XMdn
-XMDd2n gdn gdn1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives XMdn
+XMDd2p gdn gdn1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives XMdn
+XMDd2n gdn gdn1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.2175p as=0.2175p pd=2.08u ps=2.08u ; drives XMdn
 XMDd3p gdnd gdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives XMdnd
 XMDd3n gdnd gdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; drives XMdnd
 
