@@ -1,6 +1,6 @@
 * cp: charge pump current, up/down mismatch, net charge per cycle and off leakage
 
-.param upon=1 dnon=0 enon=1 enend=1 code0=1 code1=0 vhold=0.6
+.param upon=1 dnon=0 pon=1 enon=1 enend=1 code0=1 code1=0 vhold=0.6
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0 trim6=0 trim7=0
 .param width=100p edge=40p lag=40p period=4n
 
@@ -8,12 +8,13 @@
 * The dc values set the static sweeps. The pulses copy the PFD in lock, with equal 100 ps
 * pulses (at half swing) and the complements one inverter later. Each pulse starts at its dc
 * value, because ngspice takes that start value when a sweep point needs source stepping.
+* pon = 0 holds them at their dc values.
 * The enable steps from enon to enend 1 ns in.
 Vdd vdd 0 {vdd}
-Vup up 0 dc {vdd*upon} pulse({vdd*upon} {vdd*(1-upon)} 1n {edge} {edge} {width-edge} {period})
-Vupb up_b 0 dc {vdd*(1-upon)} pulse({vdd*(1-upon)} {vdd*upon} {1n+lag} {edge} {edge} {width-edge} {period})
-Vdn dn 0 dc {vdd*dnon} pulse({vdd*dnon} {vdd*(1-dnon)} 1n {edge} {edge} {width-edge} {period})
-Vdnb dn_b 0 dc {vdd*(1-dnon)} pulse({vdd*(1-dnon)} {vdd*dnon} {1n+lag} {edge} {edge} {width-edge} {period})
+Vup up 0 dc {vdd*upon} pulse({vdd*upon} {vdd*(upon+pon*(1-2*upon))} 1n {edge} {edge} {width-edge} {period})
+Vupb up_b 0 dc {vdd*(1-upon)} pulse({vdd*(1-upon)} {vdd*(1-upon-pon*(1-2*upon))} {1n+lag} {edge} {edge} {width-edge} {period})
+Vdn dn 0 dc {vdd*dnon} pulse({vdd*dnon} {vdd*(dnon+pon*(1-2*dnon))} 1n {edge} {edge} {width-edge} {period})
+Vdnb dn_b 0 dc {vdd*(1-dnon)} pulse({vdd*(1-dnon)} {vdd*(1-dnon-pon*(1-2*dnon))} {1n+lag} {edge} {edge} {width-edge} {period})
 Ven cp_en 0 dc {vdd*enon} pulse({vdd*enon} {vdd*enend} 1n 50p 50p 100n 200n)
 Vpreset preset 0 0
 Vicp0 icp0 0 {vdd*code0}
@@ -142,6 +143,7 @@ let {$keep}.idle = vecmax(abs(i(vctrl)))
 
 * ENABLE CHARGE
 * vctrl held, no pulse, over the 16 ns after the enable.
+alterparam pon = 0
 alterparam enon = 0
 alterparam enend = 1
 foreach level 0.3 0.6 0.9
@@ -154,6 +156,7 @@ foreach level 0.3 0.6 0.9
 end
 alterparam vhold = 0.6
 alterparam enend = 0
+alterparam pon = 1
 
 * OFF LEAKAGE, SWITCHES CLOSED AND OPEN
 * The balance trim at code 0 and at both ends, which must all put nothing into vctrl.
