@@ -225,7 +225,7 @@ XWvctrl vctrl 0 cparasitic c=10f
 
 * A 1 Tohm leak from every node lets source stepping find the operating point; without it the
 * latches and the pump's parked trim failed every stepping and, at some presets, ngspice's
-* transient fallback too. It draws 0.5 pA from vctrl, against the trim's 20 nA unit. The
+* transient fallback too. It draws 0.5 pA from vctrl, against the trim's 16 nA unit. The
 * operating point is found at presets where it was found before (hold_lines), since small moves
 * of them made the transient fallback fail.
 .options method=trap rshunt={SETTLE_RSHUNT}

@@ -92,12 +92,12 @@ XMdnd dump gdnd nd vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 ad=0.29p as=0.29p pd=2
 XMpre vctrl preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; under 1 kohm at vmid
 
 * BALANCE TRIM
-* Positive codes add current into vctrl. Code c adds c units of about Icp/5000, so a unit is
-* 0.8 ps of Icp over a 4 ns reference cycle at every icp code and corner, because the reference
+* Positive codes add current into vctrl. Code c adds c units of Icp/6400, so a unit is
+* 0.63 ps of Icp over a 4 ns reference cycle at every icp code and corner, because the reference
 * is a copy of the up source. The sinks are cascoded onto the diode's drain voltage, because these
 * long devices still change their current by 17 % between 0.3 V and 0.9 V of drain voltage.
-XMTr tcas vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u ; Icp/20, the length of XMP, 8 um fingers
-XMTf tsum vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; Icp/40 = 128 units, half of XMTr
+XMTr tcas vbp vdd vdd sg13_lv_pmos w=12.8u l=2u ng=2 ad=1.856p as=3.712p pd=13.38u ps=26.76u ; Icp/25, the length of XMP, so a step stays under 1 ps where the charge slope is least
+XMTf tsum vbp vdd vdd sg13_lv_pmos w=6.4u l=2u ng=1 ad=1.856p as=1.856p pd=13.38u ps=13.38u ; Icp/50 = 128 units, half of XMTr
 XMTk tcas tcas tref vss sg13_lv_nmos w=64u l=0.5u ng=256 ad=9.28p as=9.352p pd=138.2u ps=139.3u ; cascode diode, density of the sink cascodes
 XMTd tref tref vss vss sg13_lv_nmos w=128u l=12u ng=256 ad=18.56p as=18.7p pd=202.2u ps=203.8u ; 256 units at 5 uA, so that tref recovers quickly
 XMTa tca tref vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; always on, code 0 then sinks 128 units
