@@ -274,6 +274,29 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        residual is computed from the code-0 staircase and the trim currents. The drive from the
        shaper and divider stages, with the residual simulated at the found code, comes with the
        bisection bench (R40).
+   * - R28
+     - The pump's up and down switches are driven through a NAND and a NOR, so their widths move
+       apart with the P to N ratio, and the balance trim is a steady current into vctrl.
+     - medium
+     - Each output switch gate is driven from ``up_b`` or ``dn`` through two tapered inverters,
+       and each dump switch from its own output switch's gate one inverter later. ``cp_en``
+       steers the source currents and is out of the edge path. The trim leaves the pump in the
+       balance trim part.
+     - Drivers built: ``cp`` bench net charge 0.45, 0.71 and 0.46 fC at typical, slow and fast
+       (0.42, 0.70 and 1.09 fC before), and the ``pfd`` bench's untrimmed balance 0.90, 1.72 and
+       1.59 ps from the ``lead`` flip (-6.30 ps at typical before). The net charge misses its
+       0.15 fC row and the slope at the found code is 3.42, 3.67 and 3.19 times Icp; both stand
+       in the pending list. The trim is still in the pump.
+   * - R29
+     - Enabling the pump kicks the filter by 2.3 to 3.9 fC.
+     - high
+     - ``cp_en`` moves only the source currents between the switches and the dump node, through
+       a copy of the closed dump switch, so no switch gate moves and the dump node keeps
+       following vctrl (failure note on the dump node with the pump disabled).
+     - ``cp`` bench rows ``pump_enable_charge`` and ``pump_idle_leak``: 1.18, 0.96 and 1.65 fC
+       and 64, 51 and 94 nA at typical, slow and fast, against 0.3 fC and 2 nA (1.33, 1.07 and
+       1.91 fC and 77, 59 and 114 nA with the pump before, on the same bench). Both come from the
+       balance trim, still in the pump, and stand in the pending list until it leaves.
    * - R31
      - The lock bench fits the chain delay to ``fb`` with 4 fF on ``fb`` instead of the PFD.
      - high
