@@ -449,8 +449,7 @@ def run_trim(corner, preset):
     delay = preset["chain_fb_s"] - phase0 / (2 * math.pi * F_OSC) - fb_target
     slot = (2 * math.pi * FREF * delay) % (2 * math.pi)
 
-    run = spice.run(corner, "settle_trim", trim_deck(corner, preset, phase0, slot),
-                    timeout=3600, paused=True, models=[MODEL])
+    run = run_settling(corner, "settle_trim", trim_deck(corner, preset, phase0, slot), 3600)
     figures = run.figures()
     table = run.table("settle.txt", SETTLE_COLUMNS)
     if "trim_found_segment" not in figures or "trim_pump_end_s" not in figures:
@@ -530,7 +529,7 @@ def run_balance(corner, preset, trim):
     deck, stop, enable = balance_deck(corner, preset, trim)
     code = preset["balance_code"]
     name = f"settle_balance_{'m' if code < 0 else 'p'}{abs(code)}"
-    run = spice.run(corner, name, deck, timeout=3600, models=[MODEL])
+    run = run_settling(corner, name, deck, 3600)
     table = run.table("settle.txt", SETTLE_COLUMNS)
     if table["time"][-1] < stop - 1e-12:
         raise spice.SimulationError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
@@ -588,10 +587,9 @@ def settle_prediction(preset, trim, shift):
 def run_settle(corner, preset, trim, prediction):
     half = corner.vdd / 2
     phase0 = prediction["phase0"] - 2 * math.pi * F_OSC * PHASE_ERROR
-    run = spice.run(corner, "settle_loop",
-                    settle_deck(corner, preset, trim["code"], phase0, trim["slot"],
-                                prediction["op_vctrl"], prediction["start_vctrl"]),
-                    timeout=5400, paused=True, models=[MODEL])
+    run = run_settling(corner, "settle_loop",
+                       settle_deck(corner, preset, trim["code"], phase0, trim["slot"],
+                                   prediction["op_vctrl"], prediction["start_vctrl"]), 5400)
     figures = run.figures()
     table = run.table("settle.txt", SETTLE_COLUMNS)
     end = figures.get("settle_end_s", table["time"][-1])
@@ -740,7 +738,7 @@ wrdata loop.txt {' '.join(LOOP_SAVED)}
 NO_OP = re.compile(r"timestep too small|operating point|gmin stepping|source stepping", re.IGNORECASE)
 
 
-def dc_nodesets(corner, name, circuit):
+def dc_nodesets(corner, name, circuit, includes=("cells/canlock.sp", STDCELLS), models=()):
     """The operating point of CIRCUIT from ngspice's DC analysis, as .nodeset lines.
 
     At fast, with the PFD of the shared reset, the transient's own operating point failed every
@@ -751,8 +749,8 @@ def dc_nodesets(corner, name, circuit):
     ngspice's Newton iterations; the transient still solves its own operating point. Device
     internal nodes and branch currents (names with a #) are left to ngspice."""
     control = ".control\nset num_threads=1\nset width=400\nop\nprint all > op.values\n.endc\n"
-    run = spice.run(corner, name, circuit + control, includes=["cells/canlock.sp", STDCELLS],
-                    timeout=1800)
+    run = spice.run(corner, name, circuit + control, includes=list(includes), timeout=1800,
+                    models=models)
     path = run.folder / "op.values"
     if not path.is_file():
         raise spice.SimulationError(f"{name}: no op.values")
@@ -768,6 +766,24 @@ def dc_nodesets(corner, name, circuit):
     if not lines:
         raise spice.SimulationError(f"{name}: no node voltages in op.values")
     return "* START STATE: the DC operating point (dc_nodesets)\n" + "\n".join(lines) + "\n"
+
+
+def run_settling(corner, name, deck, timeout):
+    """A settling-circuit run, started again from the nodesets of its DC operating point when
+    the transient's own operating point fails.
+
+    At fast, with the pump's two-inverter switch drivers, the first balance run's transient
+    operating point failed every stepping and its fallback, while `op` on the same deck
+    converged in 12 s, as the transistor run did before (dc_nodesets)."""
+    try:
+        return spice.run(corner, name, deck, timeout=timeout, paused=True, models=[MODEL])
+    except spice.SimulationError as error:
+        if not NO_OP.search(str(error)):
+            raise
+    split = deck.index(".control")
+    nodesets = dc_nodesets(corner, name + "_op", deck[:split], includes=(), models=[MODEL])
+    return spice.run(corner, name, deck[:split] + nodesets + deck[split:], timeout=timeout,
+                     paused=True, models=[MODEL])
 
 
 def run_transistor(corner, preset, trim, settled):

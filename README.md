@@ -40,16 +40,18 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | band overlap (% of step) | at least 30 | 81.5 | 51.0 | 107.3 | vco |
 | largest trim step (ps) | at most 5 | 3.22 | 4.49 | 2.79 | delay |
 | trim range (ps) | at least 125 | 188.5 | 258.2 | 147.6 | delay |
-| pump mismatch, worst of 10 samples (%) | at most 3 | 2.44 | 2.13 | 2.42 | cp |
-| up/dn overlap at zero error (ps) | at most 100 | 69.1 | 95.0 | 50.9 | pfd |
-| lower peak of up and dn at zero error (share of VDD) | at least 0.9 | 0.956 | 0.953 | 0.958 | pfd |
-| `lead` flip point (ps) | -1 to 1 | 8.13, not met | 12.13, not met | 5.63, not met | pfd |
-| lock window edges less the `lead` flip (ps) | -18 to -12, 12 to 18 | -14.6, 15.4 | -16.6, 17.4 | -12.1, 11.9 (late not met) | pfd |
-| pump balance less `lead` flip, balance code 0 (ps) | | -6.30 | -11.39 | -2.76 | pfd |
-| the same, 10 mismatch samples at typical (ps) | | -14.0 to 4.8, mean -6.4, sigma 6.5 | | | pfd |
-| balance residual at the searched code (ps) | -1.5 to 1.5 | 0.05 | 0.23 | 0.28 | pfd |
-| the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.30 | | | pfd |
-| net charge slope at the found code over Icp | 0.9 to 1.1 | 2.37, not met | 2.18, not met | 2.38, not met | pfd |
+| pump mismatch, worst of 10 samples (%) | at most 3 | 2.30 | 1.95 | 2.42 | cp |
+| up/dn overlap at zero error (ps) | at most 100 | 71.6 | 98.6 | 52.7 | pfd |
+| lower peak of up and dn at zero error (share of VDD) | at least 0.9 | 1.019 | 1.017 | 1.018 | pfd |
+| `lead` flip point (ps) | -1 to 1 | 8.13, not met | 12.00, not met | 5.63, not met | pfd |
+| lock window edges less the `lead` flip (ps) | -18 to -12, 12 to 18 | -14.6, 15.4 | -16.5, 17.5 | -12.1, 11.9 (late not met) | pfd |
+| pump balance less `lead` flip, balance code 0 (ps) | | 0.90 | 1.72 | 1.59 | pfd |
+| the same, 10 mismatch samples at typical (ps) | | -6.5 to 11.2, mean 0.1, sigma 5.7 | | | pfd |
+| balance residual at the searched code (ps) | -1.5 to 1.5 | 0.16 | 0.14 | 0.18 | pfd |
+| the same, worst of 10 mismatch samples (ps) | -1.5 to 1.5 | 0.17 | | | pfd |
+| largest balance step (ps) | at most 1 | 0.76 | 0.82 | 0.80 | pfd |
+| pump's net charge a cycle, equal 100 ps pulses (fC) | at most 0.15 | 0.45, not met | 0.71, not met | 0.46, not met | cp |
+| net charge slope at the found code over Icp | 0.9 to 1.1 | 3.42, not met | 3.67, not met | 3.19, not met | pfd |
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 1 | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (0.99 ps moved at the fourth check) | 1 (at 299 ns) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 1 | lock |
@@ -57,14 +59,14 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -21.1, not met | -38.3, not met | lock |
 | power in the transistor run (mW) | at most 35 | 12.62 | 8.96 | 16.8 | lock |
 | lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 7, 9, 10, 7 (34) | 7, 8, 10, 4 (30) | 8, 9, 8, 9 (34) | lock |
-| loop bandwidth, injection off (MHz) | 2 to 4 | 3.23 | 3.34 | 3.36 | model |
-| phase margin (deg) | at least 50 | 57.1 | 51.9 | 56.0 | model |
+| loop bandwidth, injection off (MHz) | 2 to 4 | 3.19 | 3.30 | 3.31 | model |
+| phase margin (deg) | at least 50 | 57.1 | 52.0 | 55.8 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 1.5 at slow | not built | | | model |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 (one run, no corner) | | | logic |
 
-The pump's typical mismatch figure is with the balance trim at code 0. Its slow and fast sample
-figures come from runs before the trim was added.
+The pump's figures are with the balance trim at code 0, from one `signoff sim` run of the cp bench
+at each corner with its 10 samples.
 
 The lock bench is the specification's two-run form, because the whole transistor loop costs
 about 13 CPU seconds a simulated nanosecond and settles on about a microsecond. Its figures come

@@ -111,20 +111,20 @@ and its balance unit from the pfd bench's pieces, and the filter is the kit's ow
 The control logic runs in Verilator through `d_cosim`. The pump loop's gain (injection off) comes
 from an `.ac` run of the filter at the band that reaches 8.0 GHz, with the code that the logic's
 table gives that band. Figures from one `signoff sim signoff/canlock.toml model --corner CORNER`
-run at each corner of the commit that took β, the landing offset and the divider delays from the
-benches at the corner (model, blocks measured on the schematic).
+run at each corner of commit 2dd1cd7, with the pump's two-inverter switch drivers (model, blocks
+measured on the schematic).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | band at 8.0 GHz, Kvco there (MHz/V) | 4, 722 | 4, 853 | 4, 670 | |
-| pump code from the table, its current (uA) | 1, 100.5 | 1, 65.2 | 1, 152.3 | |
-| unity-gain frequency (MHz) | 3.23 | 3.34 | 3.36 | 2 to 4 |
-| phase margin (deg) | 57.1 | 51.9 | 56.0 | at least 50 |
+| pump code from the table, its current (uA) | 1, 99.1 | 1, 64.3 | 1, 150.0 | |
+| unity-gain frequency (MHz) | 3.19 | 3.30 | 3.31 | 2 to 4 |
+| phase margin (deg) | 57.1 | 52.0 | 55.8 | at least 50 |
 | lock time from reset release, enable write included (us) | 25.69 | 25.69 | 25.70 | at most 30 |
-| β, landing offset (ps), from the pulse bench | 0.250, -7.25 | 0.133, -3.15 | 0.392, -9.41 | |
-| tank to fb and to fbq (ps), from the divider bench | 460, 596 | 632, 822 | 344, 445 | |
-| band, trim and balance codes at lock | 3, 41, 14 | 4, 35, 16 | 4, 24, 9 | |
-| balance residual the model's search leaves (ps) | -0.46 | -1.84 | 0.93 | |
+| β, landing offset (ps), from the pulse bench | 0.251, -7.25 | 0.133, -3.15 | 0.392, -9.41 | |
+| tank to fb and to fbq (ps), from the divider bench | 471, 616 | 647, 848 | 352, 459 | |
+| band, trim and balance codes at lock | 3, 38, 51 | 4, 31, 71 | 4, 21, 35 | |
+| balance residual the model's search leaves (ps) | 0.74 | 0.76 | 1.68 | |
 
 The lock time is nearly the same at every corner because every wait in the logic is a fixed
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
@@ -179,26 +179,39 @@ reset test checked every output at 4,463 clock edges after reset release. One ru
 
 ## Charge pump and bias (cp bench)
 
+The pump steers a replica-biased PMOS source and a coded NMOS source either into vctrl or into a
+dump node that a follower holds at the replica's voltage, which tracks vctrl. Each output switch's
+gate is driven from `up_b` or `dn` through two inverters, and each dump switch from its output
+switch's gate one inverter later. `cp_en` moves only the source currents, between the switches
+and a copy of the closed dump switch, so it is out of the edge path and the dump node follows
+vctrl in both states. Figures from one `signoff sim signoff/canlock.toml cp` run at each corner
+with its 10 samples, on the schematic, pump current code 1.
+
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| up/down mismatch over 0.3 to 0.9 V (%) | 0.10 | 0.18 | 0.08 | at most 3 |
-| worst of 10 mismatch samples (%) | 2.44 | 2.13 | 2.42 | at most 3 |
-| pump current times filter resistance (V) | 1.005 | 0.977 | 1.046 | |
-| net charge per cycle, 100 ps pulses (fC) | 0.42 | 0.70 | 1.09 | project row, at most 0.15 |
-| leakage into vctrl with `cp_en` low, trim at 0, 127 and -128 (nA) | 0.003 | 0.52 | 0.007 | at most 2 at 125 C |
+| up/down mismatch over 0.3 to 0.9 V (%) | 0.23 | 0.33 | 0.21 | at most 3 |
+| worst of 10 mismatch samples (%) | 2.30 | 1.95 | 2.42 | at most 3 |
+| pump current times filter resistance (V) | 0.991 | 0.964 | 1.031 | |
+| net charge per cycle, 100 ps pulses, worst of 0.4, 0.6, 0.8 V (fC) | 0.45 | 0.71 | 0.46 | project row, at most 0.15 |
+| the same at 0.4 V (fC) | 0.11 | -0.17 | 0.02 | |
+| current drawn from vctrl, enabled and idle, 0.3 to 0.9 V (nA) | 64 | 51 | 94 | project row, at most 2 |
+| charge into vctrl over 16 ns after the enable, no pulse (fC) | 1.18 | 0.96 | 1.65 | project row, at most 0.3 |
+| leakage into vctrl with `cp_en` low, trim at 0, 127 and -128 (nA) | 0.04 | 2.45 | 0.09 | at most 2 at 125 C (plan) |
 
-The balance trim is at code 0 in every figure. The slow and fast sample figures come from runs
-before the trim was added.
+The balance trim is at code 0 in every figure, and it is still inside the pump. Its steady
+current is what the idle and enable rows measure, and it moves to the PFD's sense path in the
+balance trim part of the phase detector issue. The leakage at slow is with both switches held
+closed; with them open it is 0.52 nA (listed in `signoff/pending`).
 
-The pump's balance trim adds a steady current into vctrl while `cp_en` is high. Its reference is
-a copy of the up source, so a unit follows the pump current. At `icp` code 1 a unit is 0.80 ps
-of Icp over a 4 ns reference cycle at all three corners (pfd and cp benches). The other `icp`
-codes have not been run with the trim.
+The trim adds a steady current into vctrl while `cp_en` is high. Its reference is a copy of the
+up source, so a unit follows the pump current. At `icp` code 1 a unit is Icp/6400, 0.41, 0.36
+and 0.47 ps of the pump's measured charge slope at typical, slow and fast (pfd bench). The other
+`icp` codes have not been run with the trim.
 
 | port | function |
 |---|---|
-| `bal[7:0]` | balance code, two's complement with `bal7` as the sign; code c adds c units of about Icp/5000 into vctrl, so positive codes add current |
-| `cp_en` | low forces the trim to code 0 internally and opens its output, so the trim puts nothing into vctrl |
+| `bal[7:0]` | balance code, two's complement with `bal7` as the sign; code c adds c units of Icp/6400 into vctrl, so positive codes add current |
+| `cp_en` | high steers the source currents to the switches; low steers them to the dump node, forces the trim to code 0 internally and opens its output |
 
 ## Dividers (divider bench)
 
@@ -229,25 +242,25 @@ run at each corner on the schematic, at pump current code 1.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| up/dn overlap at zero error (ps) | 69.1 | 95.0 | 50.9 | at most 100 |
-| lower peak of up and dn at zero error (share of VDD) | 0.956 | 0.953 | 0.958 | project row, at least 0.9 |
-| up crosses half supply after dn, zero error (ps) | 10.4 | 15.1 | 7.3 | |
-| `lead` flip point (ps) | 8.13 | 12.13 | 5.63 | within ±1 |
-| `lead` hysteresis (ps) | 0 | 0 | 0 | |
-| late edge less the `lead` flip (ps) | 15.4 | 17.4 | 11.9 | project row, 12 to 18 |
-| early edge less the `lead` flip (ps) | -14.6 | -16.6 | -12.1 | project row, -18 to -12 |
-| pump balance less `lead` flip, code 0 (ps) | -6.30 | -11.39 | -2.76 | |
-| balance code found by the search | -20 | -38 | -9 | |
-| residual at that code (ps) | 0.05 | 0.23 | 0.28 | project row, within ±1.5 |
-| balance step at that code (ps) | 0.33 | 0.36 | 0.34 | |
-| largest balance step over all codes (ps) | 0.85 | 1.19 | 0.77 | project row, at most 1 |
-| local charge slope at the found code (fC/ps) | 0.238 | 0.142 | 0.362 | |
-| pump current Icp (uA) | 100.5 | 65.2 | 152.3 | |
-| that slope over Icp | 2.37 | 2.18 | 2.38 | project rows, 0.9 to 1.1 |
-| least and largest local slope over ±30 ps, over its mean | 0.48, 1.43 | 0.26, 1.50 | 0.61, 1.47 | project rows, 0.7 and 1.3 |
-| trim unit (nA) | 20.07 | 13.04 | 30.49 | |
-| trim range at the outer slope (ps) | -65.7 to 65.2 | -62.2 to 61.9 | -72.3 to 71.7 | |
-| bench CPU, three corners and a lock run side by side (s) | 294 | 304 | 287 | |
+| up/dn overlap at zero error (ps) | 71.6 | 98.6 | 52.7 | at most 100 |
+| lower peak of up and dn at zero error (share of VDD) | 1.019 | 1.017 | 1.018 | project row, at least 0.9 |
+| up crosses half supply after dn, zero error (ps) | 5.2 | 7.8 | 3.3 | |
+| `lead` flip point (ps) | 8.13 | 12.00 | 5.63 | within ±1 |
+| `lead` hysteresis (ps) | 0 | 0.25 | 0 | |
+| late edge less the `lead` flip (ps) | 15.4 | 17.5 | 11.9 | project row, 12 to 18 |
+| early edge less the `lead` flip (ps) | -14.6 | -16.5 | -12.1 | project row, -18 to -12 |
+| pump balance less `lead` flip, code 0 (ps) | 0.90 | 1.72 | 1.59 | |
+| balance code found by the search | 4 | 9 | 7 | |
+| residual at that code (ps) | 0.16 | 0.14 | 0.18 | project row, within ±1.5 |
+| balance step at that code (ps) | 0.19 | 0.17 | 0.21 | |
+| largest balance step over all codes (ps) | 0.76 | 0.82 | 0.80 | project row, at most 1 |
+| local charge slope at the found code (fC/ps) | 0.339 | 0.236 | 0.478 | |
+| pump current Icp (uA) | 99.1 | 64.3 | 150.0 | |
+| that slope over Icp | 3.42 | 3.67 | 3.19 | project rows, 0.9 to 1.1 |
+| least and largest local slope over ±30 ps, over its mean | 0.55, 1.65 | 0.50, 1.62 | 0.56, 1.73 | project rows, 0.7 and 1.3 |
+| trim unit (nA) | 16.05 | 10.42 | 24.40 | |
+| trim range at the outer slope (ps) | -52.7 to 52.2 | -45.9 to 45.7 | -60.7 to 60.2 | |
+| bench CPU, three corners and other benches side by side (s) | 264 | 242 | 283 | |
 
 `lead` high means `fb` is late of the sign flop's decision point. The search sets the bits of
 `bal` from the MSB down and keeps a bit when `lead` is high, because a higher code adds current
@@ -257,13 +270,13 @@ needs no closed loop. It still drives `ref` and `fb` through two bench inverters
 shaper's and divider's output stages, and reads the residual from the code-0 staircase and the
 trim currents (design review R27, R40).
 
-The reset reaches the rail at zero error, and the dip of the net charge near balance that made
-the balance step exceed 1 ps at every corner is gone. The slope peaks at balance instead, at 2.2
-to 2.4 times Icp, because the PFD's short pulses are not square at the pump's switches (failure
-note on the pump's net charge gain). The pump is a later part of the phase detector issue. At
-slow the largest balance step, 1.19 ps, lies on one 1 ps step of the staircase that rises by
-only 0.034 fC; single steps scatter by up to 0.03 fC between runs that change no pump node, so
-that figure rests on the staircase's resolution.
+The reset reaches the rail at zero error, and the dip of the net charge near balance is gone.
+The slope peaks at balance instead, at 3.2 to 3.7 times Icp with the pump's two-inverter switch
+drivers (2.2 to 2.4 times with the NAND and NOR drivers before), because the PFD's short pulses
+are not square at the pump's switches (failure note on the pump's net charge gain). The drivers
+took the untrimmed balance to within 1.7 ps of the `lead` flip at every corner, from -6.3 ps at
+typical. The largest balance step over all codes lies where the slope is least, 0.081, 0.068 and
+0.124 fC/ps, and the trim's unit was cut to Icp/6400 so that step stays under 1 ps.
 
 The window's two arbiters sit on the sense outputs, so the window is centred on the sign flop's
 decision point. Its capacitors were set apart for this PFD (failure note on the window retune).
@@ -272,18 +285,18 @@ The late edge at fast misses 12 ps by 0.1 ps, and it spreads 5.5 ps over the cor
 negated phase error (design review R25).
 
 On the ten fixed-seed mismatch samples at typical (`signoff sim ... pfd --corner typical
---samples 10`, schematic), the untrimmed balance less the `lead` flip has a mean of -6.4 ps and a
-standard deviation of 6.5 ps (-14.0 to 4.8 ps), and the search ends on codes -38 to 17.
+--samples 10`, schematic), the untrimmed balance less the `lead` flip has a mean of 0.1 ps and a
+standard deviation of 5.7 ps (-6.5 to 11.2 ps), and the search ends on codes -32 to 53.
 
 | figure over the ten samples | least | greatest | limit |
 |---|---|---|---|
-| pump balance less `lead` flip, code 0 (ps) | -14.0 | 4.8 | |
+| pump balance less `lead` flip, code 0 (ps) | -6.5 | 11.2 | |
 | `lead` flip point (ps) | -8.9 | 17.4 | |
-| late edge less the `lead` flip (ps) | 9.1 | 19.6 | project row, 12 to 18 |
+| late edge less the `lead` flip (ps) | 9.1 | 18.9 | project row, 12 to 18 |
 | early edge less the `lead` flip (ps) | -22.9 | -11.9 | project row, -18 to -12 |
-| residual at the found code (ps) | 0.01 | 0.30 | project row, within ±1.5 |
-| balance step at the found code (ps) | 0.26 | 0.55 | |
-| largest balance step over all codes (ps) | 0.74 | 1.02 | |
+| residual at the found code (ps) | 0.01 | 0.17 | project row, within ±1.5 |
+| balance step at the found code (ps) | 0.16 | 0.45 | |
+| largest balance step over all codes (ps) | 0.55 | 0.98 | |
 
-The window edges spread by 3.4 ps (late) and 3.7 ps (early) one sigma over the samples, against
+The window edges spread by 3.3 ps (late) and 4.1 ps (early) one sigma over the samples, against
 the 1 ps aimed at (design review R41), so the sample rows stand in `signoff/pending`.
