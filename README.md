@@ -25,10 +25,12 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
-The pfd rows come from `signoff sim` runs of this PFD (the shared reset with sense latches, the
-window arbiters on its sense outputs). The lock columns come from the CI-like run of commit
-f1d5569 (CI's steps on a fresh clone), whose lock bench counts fb in windows centred on the
-reference edges. The model rows come from the behavioural loop (`model` bench), whose parameters come from block benches
+The pfd, cp and model rows come from `signoff sim` runs of commit 2dd1cd7, the pump with its
+two-inverter switch drivers and `cp_en` on its sources. The lock columns come from `signoff sim`
+runs of the same cells: typical and slow of commit 2dd1cd7, fast of commit 9ef4f79, whose lock
+bench starts a settling-circuit run again from its DC operating point when the transient's own
+fails (the two commits differ in nothing else that these runs use).
+The model rows come from the behavioural loop (`model` bench), whose parameters come from block benches
 run on the schematic at the same corner, and the logic row from the Verilator and Icarus benches
 of the RTL.
 The full tables, with the runs that made them, are in `doc/datasheet.md`.
@@ -52,13 +54,13 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | largest balance step (ps) | at most 1 | 0.76 | 0.82 | 0.80 | pfd |
 | pump's net charge a cycle, equal 100 ps pulses (fC) | at most 0.15 | 0.45, not met | 0.71, not met | 0.46, not met | cp |
 | net charge slope at the found code over Icp | 0.9 to 1.1 | 3.42, not met | 3.67, not met | 3.19, not met | pfd |
-| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 1 | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (0.99 ps moved at the fourth check) | 1 (at 299 ns) | lock |
-| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 1 | lock |
-| static phase error after trim (ps) | at most 10 | 4.03 | 21.6, not met | 9.86 | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -54.9 | -21.1, not met | -38.3, not met | lock |
-| power in the transistor run (mW) | at most 35 | 12.62 | 8.96 | 16.8 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 7, 9, 10, 7 (34) | 7, 8, 10, 4 (30) | 8, 9, 8, 9 (34) | lock |
+| loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 299 ns) | 0 (0.45 ps moved at the fourth check) | 1 (at 199 ns) | lock |
+| transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 0 | lock |
+| static phase error after trim (ps) | at most 10 | 4.16 | 6.59 | 1.77 | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40 | -52.5 | -25.1, not met | -47.6 | lock |
+| power in the transistor run (mW) | at most 35 | 12.62 | 8.99 | 16.79 | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 10, 11, 10, 9 (40) | 9, 11, 12, 6 (38) | 10, 11, 8, 8 (38) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.19 | 3.30 | 3.31 | model |
 | phase margin (deg) | at least 50 | 57.1 | 52.0 | 55.8 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
@@ -82,25 +84,21 @@ schematic, and each names its run:
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-The lock columns come from the CI-like run of commit f1d5569. Its figures are those of the
-CI-like run of 0fdcb85, whose count put two fb edges in one cycle at fast (failure note on the
-lock count's window).
-
-With this PFD the loop locks at typical and fast. At typical the settling run settles 399 ns
-after the pump is enabled (0.040 ps moved in its fourth 100 ns), and the transistor run counts
-right, corrects, and settles 4.0 ps from the pulse (tank -0.5 ps, pump -3.5 ps) with a -54.9 dBc
-spur. The chain delay to `fb` is fitted with the PFD on `fb` (review R31), which brought the
-transistor run's `fb` to 1.75 ps of the settling run's against 6.8 ps with only the wire, and
-the pump's net charge a cycle is turned into time with its slope at the balance code (2.4 times
-Icp) rather than Icp (failure note on the lock bench with the shared-reset PFD). At fast the
-settling run settles at 299 ns and the transistor run corrects to 9.86 ps, but its fb sits
-11.6 ps from the settling run's balance point and the spur is -38.3 dBc. At slow the settling
-run moves 1.28, 2.26, 1.35 and 0.99 ps over its four checks, because enabling the pump puts
-about 3 fC into the filter, which the type-I loop removes on a time constant near 1 us. The
-transistor run started from it corrects with the wrong sign and settles 21.6 ps off. The reasons
-are listed in `signoff/pending` and in the notes under `doc/failures/`. The CI-like run took 35
-minutes for all of `signoff run`'s benches side by side on 8 cores (43 minutes for all of CI's
-steps), and the lock bench 30 to 34 CPU minutes a corner.
+With the pump's new switch drivers the loop locks at typical. The settling run settles 299 ns
+after the pump is enabled (0.009 ps moved in its third 100 ns), and the transistor run counts
+right, corrects, and settles 4.2 ps from the pulse (tank -0.6 ps, pump -3.6 ps) with a -52.5 dBc
+spur. The chain delay to `fb` is fitted with the PFD on `fb` (review R31), and the pump's net
+charge a cycle is turned into time with its slope at the balance code rather than Icp (failure
+note on the lock bench with the shared-reset PFD). At fast the settling run settles at 199 ns and
+the transistor run settles 1.8 ps from the pulse with a -47.6 dBc spur, but its correction is
+judged wrong: the tank's moves shrink as they should (5.5 ps in the first cycle, 0.1 ps in the
+fourth), while the pump's net charge over the first three cycles (-1.41 fC) has the wrong sign
+for fb's offset from the settling run's balance point, where fb ends 5.2 ps off, so the loop is
+not counted as locked there. At slow the settling run moves 0.57, 1.11, 0.67 and 0.45 ps over its four checks, and the
+transistor run started from it corrects with the wrong sign, settling 6.6 ps off with a -25.1 dBc
+spur. The reasons are listed in `signoff/pending` and in the notes under `doc/failures/`. The
+lock bench took 38 to 40 CPU minutes a corner in these runs, with the other benches' runs
+sharing the 8 cores.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop

@@ -25,31 +25,30 @@ behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corne
 
 ## Whole loop
 
-The lock bench is the specification's two-run form. Its figures come from the CI-like run of
-commit f1d5569 (CI's steps on a fresh clone, `signoff run` with the three corners side by side),
-on the schematic, with the PFD of the shared reset and sense latches. They are the figures of the
-CI-like run of 0fdcb85, except the fast count (and with it `locked`), which that run's bench took from one reference
-edge to the next and so found 2 fb edges in one cycle and none in the next (failure note on the
-lock count's window).
+The lock bench is the specification's two-run form. Its figures come from `signoff sim` runs on
+the schematic with the pump's two-inverter switch drivers: typical and slow of commit 2dd1cd7,
+fast of commit 9ef4f79, whose bench starts a settling-circuit run again from its DC operating
+point when the transient's own fails (failure note on the balance run at fast). The two commits
+differ in nothing else that these runs use.
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | band, pump code (the logic's per-band table) | block benches | 4, 1 | 4, 1 | 4, 1 | |
 | delay code kept, correction from reset code 32 | settling (trim) | 35, +3 | 27, -5 | 33, +1 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
-| balance code: pfd bench, first in the loop, kept | settling (balance runs) | -14, -75, -66 | -36, -105, -91 | -7, -51, -46 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.068 | -0.054 | -0.079 | within half a unit (0.040, 0.026, 0.061) |
-| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.07 | 2.49 | 3.58 | |
-| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 1, at 299 ns | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.040 | 0.99 | 0.043 | 0.05 |
-| static error in the settling run (ps) | settling | 6.55 | 2.87 | 9.08 | |
+| balance code: pfd bench, first in the loop, kept | settling (balance runs) | 10, -97, -81 | 11, -128, -114 | 9, -69, -59 | |
+| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.102 | -0.040 | -0.072 | within half a unit (0.032, 0.021, 0.049) |
+| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.37 | 2.48 | 4.09 | |
+| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 299 ns | 0 | 1, at 199 ns | 1 |
+| static error moved in the last 100 ns (ps) | settling | 0.009 | 0.45 | 0.033 | 0.05 |
+| static error in the settling run (ps) | settling | 6.37 | 1.71 | 9.22 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 | 1 |
-| right correction | transistor | 1 | 0 | 1 | 1 |
-| static error where its own loop settles (ps) | transistor | 4.02 | 21.6 | 9.86 | at most 10 |
-| reference spur (dBc) | transistor | -54.9 | -21.1 | -38.3 | at most -40 |
-| supply power (mW) | transistor | 12.62 | 8.96 | 16.80 | at most 35 |
-| locked | both | 1 | 0 | 1 | 1 |
-| bench CPU (min) | all | 34 | 30 | 34 | |
+| right correction | transistor | 1 | 0 | 0 | 1 |
+| static error where its own loop settles (ps) | transistor | 4.16 | 6.59 | 1.77 | at most 10 |
+| reference spur (dBc) | transistor | -52.5 | -25.1 | -47.6 | at most -40 |
+| supply power (mW) | transistor | 12.62 | 8.99 | 16.79 | at most 35 |
+| locked | both | 1 | 0 | 0 | 1 |
+| bench CPU (min) | all | 40 | 38 | 38 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -86,20 +85,22 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The CI-like run took 35 minutes for every bench of `signoff run` side by side on 8 cores (43
-minutes for all of CI's steps). Every transistor run found its operating point from the DC
-operating point's nodesets, at slow with the filter free and at typical and fast with the filter
-held after the free start failed.
+The runs took 38 to 40 CPU minutes a corner, with other benches sharing the 8 cores. The
+transistor runs found their operating points from the DC operating point's nodesets, at typical
+with the filter held after the free start failed and at fast with the filter free, and the first
+balance run at fast found its operating point from the nodesets of its own DC operating point.
 
-At typical the loop locks. The settling run settles at its fourth check, 399 ns after the pump
-is enabled. The transistor run counts right and corrects, and its loop settles 4.02 ps from the
-pulse (tank -0.49 ps, pump -3.53 ps), where the spur is -54.9 dBc. At fast the settling run
-settles at 299 ns, and the transistor run corrects and settles 9.86 ps from the pulse (tank
--14.7 ps, pump 4.8 ps), inside the 10 ps row but with the spur at -38.3 dBc. Its fb sits 11.6 ps
-from the settling run's balance point (the fit error). At slow the settling run moves by 1.28,
-2.26, 1.35 and 0.99 ps over its four checks, and the transistor run started from it puts its
-first cycles' pump charge (-2.41 fC) against fb's offset, so it corrects with the wrong sign and
-settles 21.6 ps off (tank 13.0 ps, pump 8.7 ps).
+At typical the loop locks. The settling run settles at its third check, 299 ns after the pump is
+enabled. The transistor run counts right and corrects, and its loop settles 4.16 ps from the
+pulse (tank -0.59 ps, pump -3.57 ps), where the spur is -52.5 dBc. At fast the settling run
+settles at 199 ns, and the transistor run settles 1.77 ps from the pulse (tank 1.29 ps, pump
+0.48 ps) with the spur at -47.6 dBc. Its tank's moves shrink from the step (5.5 ps in the first
+cycle, 0.1 ps in the fourth), but the pump's net charge over the first three cycles (-1.41 fC)
+has the wrong sign for fb's offset from the settling run's balance point, which fb ends 5.2 ps
+from, so the correction is judged wrong and the corner is not counted as locked. At slow the
+settling run moves by 0.57, 1.11, 0.67 and 0.45 ps over its four checks, and the transistor run
+started from it corrects with the wrong sign and settles 6.59 ps off (tank 4.90 ps, pump
+1.69 ps). The balance code at slow starts at the end of the range (-128) and is kept at -114.
 
 ## Loop model (model bench)
 
