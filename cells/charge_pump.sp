@@ -21,10 +21,10 @@ XMP ps vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 m=8 ad=5.8p as=8.7p pd=41.16u ps
 * leave saturation and no edge of a pulse passes through an enable gate. The disabled path
 * copies the closed dump switch, so the sources and the dump node rest at the same voltages in
 * both states and the dump node keeps following vctrl.
-XMNe ns cp_en nd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 mV at 200 uA
+XMNe ns cp_en nd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 39 mV at 100 uA, vctrl 0.6 V
 XMNo ns cp_en_b ndo vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; as XMNe, while disabled
 XMNx dump vdd ndo vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; copy of the closed XMdnd
-XMPe ps cp_en_b pd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 10 mV at 200 uA
+XMPe ps cp_en_b pd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 46 mV at 100 uA, vctrl 0.6 V
 XMPo ps cp_en pdo vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; as XMPe, while disabled
 XMPx dump vss pdo vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; copy of the closed XMupd
 

@@ -57,8 +57,9 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 299 ns) | 0 (0.45 ps moved at the fourth check) | 1 (at 199 ns) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 0 | lock |
-| static phase error after trim (ps) | at most 10 | 4.16 | 6.59 | 1.77 | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40 | -52.5 | -25.1, not met | -47.6 | lock |
+| static phase error before trim (ps) | reported | not kept from these runs | not kept | not kept | lock |
+| static phase error after trim (ps) | at most 10, in lock | 4.16 | 6.59, run not in lock | 1.77, run not in lock | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40, in lock | -52.5 | -25.1, not met | -47.6, run not in lock | lock |
 | power in the transistor run (mW) | at most 35 | 12.62 | 8.99 | 16.79 | lock |
 | lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 10, 11, 10, 9 (40) | 9, 11, 12, 6 (38) | 10, 11, 8, 8 (38) | lock |
 | loop bandwidth, injection off (MHz) | 2 to 4 | 3.19 | 3.30 | 3.31 | model |

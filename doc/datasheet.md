@@ -23,6 +23,12 @@ behavioural oscillator and dividers (`model/oscillator.va`) fitted at each corne
 | oscillator | 8.0 GHz, N = 32 |
 | output | 4.0 GHz CMOS (`clk_out`), load one `sg13g2_buf_16` and 100 fF |
 
+Only the three corners above have been run through the benches. At slow transistors, 1.14 V and
+125 C with bcs passives, the second CML divider (the 4 GHz stage) does not divide when the VCO
+core drives the divider chain, so fb is lost and the loop cannot lock there. This was seen in a
+development run of the core and the transistor dividers, and no bench of the project covers it
+yet. The other crossings of the supply, temperature and passive ranges have not been run.
+
 ## Whole loop
 
 The lock bench is the specification's two-run form. Its figures come from `signoff sim` runs on
@@ -44,8 +50,9 @@ differ in nothing else that these runs use.
 | static error in the settling run (ps) | settling | 6.37 | 1.71 | 9.22 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| static error where its own loop settles (ps) | transistor | 4.16 | 6.59 | 1.77 | at most 10 |
-| reference spur (dBc) | transistor | -52.5 | -25.1 | -47.6 | at most -40 |
+| static error before trim (ps) | block benches | not kept from these runs | not kept | not kept | reported |
+| static error where its own loop settles (ps) | transistor | 4.16 | 6.59, not in lock | 1.77, not in lock | at most 10, in lock |
+| reference spur (dBc) | transistor | -52.5 | -25.1, not in lock | -47.6, not in lock | at most -40, in lock |
 | supply power (mW) | transistor | 12.62 | 8.99 | 16.79 | at most 35 |
 | locked | both | 1 | 0 | 0 | 1 |
 | bench CPU (min) | all | 40 | 38 | 38 | |
@@ -89,6 +96,11 @@ The runs took 38 to 40 CPU minutes a corner, with other benches sharing the 8 co
 transistor runs found their operating points from the DC operating point's nodesets, at typical
 with the filter held after the free start failed and at fast with the filter free, and the first
 balance run at fast found its operating point from the nodesets of its own DC operating point.
+
+The static error before trim is computed by the bench from the block benches (the sign flop's
+offset and the untrimmed pump balance against the delay at its reset code), but it was not kept
+from these runs. At slow and fast the static error and spur come from transistor runs that are
+not in lock, so they do not show the in-lock figures that the limits ask for.
 
 At typical the loop locks. The settling run settles at its third check, 299 ns after the pump is
 enabled. The transistor run counts right and corrects, and its loop settles 4.16 ps from the
