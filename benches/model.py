@@ -58,11 +58,20 @@ echo "finished = 1"
     return table["time"], table["zre"] + 1j * table["zim"]
 
 
-def open_loop(freq, impedance, icp, kvco, ratio=RATIO):
-    """Open-loop gain of the pump loop with injection off. The PFD and pump give Icp/2pi amperes
-    a radian, and the oscillator 2pi Kvco rad/s a volt."""
+def open_loop(freq, impedance, gain, kvco, ratio=RATIO):
+    """Open-loop gain of the pump loop with injection off. The PFD and pump give GAIN/2pi
+    amperes a radian, GAIN being the net charge a cycle per second of phase error over the
+    reference period (Icp for an ideal detector), and the oscillator 2pi Kvco rad/s a volt."""
     s = 2j * math.pi * np.asarray(freq)
-    return icp / (2 * math.pi) * np.asarray(impedance) * 2 * math.pi * kvco / (s * ratio)
+    return gain / (2 * math.pi) * np.asarray(impedance) * 2 * math.pi * kvco / (s * ratio)
+
+
+def detector_gain(corner, vctrl, code):
+    """The PFD and pump's net charge a cycle per unit of phase error at the balance code, from the
+    pfd bench's search with vctrl and the pump code held where the loop runs, in C/s."""
+    import pfd
+    found = pfd.balance(corner, vctrl=round(vctrl, 4), icp=code)
+    return found["charge_gain_local_fc_per_ps"] * 1e-15 / 1e-12
 
 
 def crossover(freq, gain):
@@ -384,34 +393,44 @@ def measure(corner, lock=True):
         stage.add("timing", lambda: divider.loop_timing(corner))
     found = stage.wait()
 
+    # the loop's gain comes from the detector's own slope, not from Icp
     band, vctrl, kvco = found["tuning"]
     code = presets.ICP_TABLE[band]
     icp = found["icp"][code]
-    freq, impedance = found["filter"]
-    gain = open_loop(freq, impedance, icp, kvco)
-    try:
-        unity, margin = crossover(freq, gain)
-    except LoopError as exc:
-        raise spice.SimulationError(f"loop gain: {exc}") from exc
-    figures = {
-        "bandwidth_mhz": unity / 1e6,
-        "phase_margin_deg": margin,
-        "band": float(band),
-        "vctrl_v": vctrl,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "icp_code": float(code),
-        "icp_ua": icp * 1e6,
-    }
-
+    # one thread, because both run the same pfd decks
+    stage.add("detector", lambda: (detector_gain(corner, vctrl, code),
+                                   pump_balance(corner, vctrl, code) if lock else None))
     if lock:
         missing = [b for b in range(8) if b not in curves]
         for part in (missing[0::2], missing[1::2]):
             if part:
                 stage.add(f"bands {part}", lambda part=part: curves.update(
                     vco.sweep(corner, "model_bands_" + "".join(map(str, part)), part)))
-        stage.add("balance", lambda: pump_balance(corner, vctrl, code))
         stage.add("pulse", lambda: pulse.measure(corner, found["tuning"]))
-        found.update(stage.wait())
+    found.update(stage.wait())
+    found["detector"], found["balance"] = found["detector"]
+
+    freq, impedance = found["filter"]
+    try:
+        unity, margin = crossover(freq, open_loop(freq, impedance, found["detector"], kvco))
+        unity_ideal, margin_ideal = crossover(freq, open_loop(freq, impedance, icp, kvco))
+    except LoopError as exc:
+        raise spice.SimulationError(f"loop gain: {exc}") from exc
+    figures = {
+        "bandwidth_mhz": unity / 1e6,
+        "phase_margin_deg": margin,
+        "bandwidth_ideal_mhz": unity_ideal / 1e6,
+        "phase_margin_ideal_deg": margin_ideal,
+        "band": float(band),
+        "vctrl_v": vctrl,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "icp_code": float(code),
+        "icp_ua": icp * 1e6,
+        "detector_gain_fc_per_ps": found["detector"] * 1e3,
+        "detector_gain_ratio": found["detector"] / icp,
+    }
+
+    if lock:
         loop = loop_parameters(corner, found, curves)
         figures.update(lock_run(corner, loop, found["control"]))
 
@@ -419,12 +438,16 @@ def measure(corner, lock=True):
         picked = int(figures["band_picked"])
         hit = vco.crossing(*curves[picked][:2])
         if hit:
-            current = found["icp"][loop["icp_codes"][picked]]
+            picked_code = loop["icp_codes"][picked]
+            gain = found["detector"]
+            if (picked_code, picked) != (code, band):
+                gain = detector_gain(corner, hit[0], picked_code)
             try:
-                unity, margin = crossover(freq, open_loop(freq, impedance, current, hit[1]))
+                unity, margin = crossover(freq, open_loop(freq, impedance, gain, hit[1]))
             except LoopError as exc:
                 raise spice.SimulationError(f"loop gain in band {picked}: {exc}") from exc
             figures["kvco_picked_mhz_per_v"] = hit[1] / 1e6
+            figures["detector_gain_picked_fc_per_ps"] = gain * 1e3
             figures["bandwidth_picked_mhz"] = unity / 1e6
             figures["phase_margin_picked_deg"] = margin
 

@@ -25,8 +25,10 @@ bias -> VCO, divider and pump currents, vmid
 ## Results
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
-The pfd, cp and model rows come from `signoff sim` runs of commit 2dd1cd7, the pump with its
-two-inverter switch drivers and `cp_en` on its sources. The lock columns come from `signoff sim`
+The pfd and cp rows come from `signoff sim` runs of commit 2dd1cd7, the pump with its
+two-inverter switch drivers and `cp_en` on its sources. The model rows come from development
+`signoff sim` runs of the model bench that takes the detector's gain from the pfd bench, on the
+same cells. The lock columns come from `signoff sim`
 runs of the same cells: typical and slow of commit 2dd1cd7, fast of commit 9ef4f79, whose lock
 bench starts a settling-circuit run again from its DC operating point when the transient's own
 fails (the two commits differ in nothing else that these runs use).
@@ -57,13 +59,14 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
 | settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 299 ns) | 0 (0.45 ps moved at the fourth check) | 1 (at 199 ns) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 0 | lock |
-| static phase error before trim (ps) | reported | not kept from these runs | not kept | not kept | lock |
+| static phase error before trim (ps) | reported | 8.22 | 18.00 | 2.40 | lock (CI run of cce26b5) |
 | static phase error after trim (ps) | at most 10, in lock | 4.16 | 6.59, run not in lock | 1.77, run not in lock | lock |
 | reference spur at 4.0 GHz (dBc) | at most -40, in lock | -52.5 | -25.1, not met | -47.6, run not in lock | lock |
 | power in the transistor run (mW) | at most 35 | 12.62 | 8.99 | 16.79 | lock |
 | lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 10, 11, 10, 9 (40) | 9, 11, 12, 6 (38) | 10, 11, 8, 8 (38) | lock |
-| loop bandwidth, injection off (MHz) | 2 to 4 | 3.19 | 3.30 | 3.31 | model |
-| phase margin (deg) | at least 50 | 57.1 | 52.0 | 55.8 | model |
+| detector gain at balance over Icp (pfd bench at the loop's vctrl) | | 3.29 | 3.83 | 3.11 | model |
+| loop bandwidth, injection off, with that gain (MHz) | 2 to 4 | 8.21, not met | 8.30, not met | 8.65, not met | model |
+| phase margin (deg) | at least 50 | 43.9, not met | 31.9, not met | 52.1 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 1.5 at slow | not built | | | model |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 (one run, no corner) | | | logic |
@@ -103,7 +106,10 @@ sharing the 8 cores.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop
-model: the pump loop's gain through the kit's filter in an `.ac` run, and a transient from reset
+model: the pump loop's gain through the kit's filter in an `.ac` run, with the detector's gain
+taken as the net charge slope at the balance code from the pfd bench's search at the loop's
+vctrl and pump code (about 3.3 times Icp, see the failure note on the loop filter), and a
+transient from reset
 with the RTL in Verilator through `d_cosim`, a Verilog-A oscillator with every band's tuning, and
 behavioural PFD, pump and samplers. The logic picks the pump code from its per-band table, the
 same at every corner. Its lock run takes β, the landing offset and the divider delays from the

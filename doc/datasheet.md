@@ -50,7 +50,7 @@ differ in nothing else that these runs use.
 | static error in the settling run (ps) | settling | 6.37 | 1.71 | 9.22 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
-| static error before trim (ps) | block benches | not kept from these runs | not kept | not kept | reported |
+| static error before trim (ps) | block benches | 8.22 | 18.00 | 2.40 | reported |
 | static error where its own loop settles (ps) | transistor | 4.16 | 6.59, not in lock | 1.77, not in lock | at most 10, in lock |
 | reference spur (dBc) | transistor | -52.5 | -25.1, not in lock | -47.6, not in lock | at most -40, in lock |
 | supply power (mW) | transistor | 12.62 | 8.99 | 16.79 | at most 35 |
@@ -98,8 +98,9 @@ with the filter held after the free start failed and at fast with the filter fre
 balance run at fast found its operating point from the nodesets of its own DC operating point.
 
 The static error before trim is computed by the bench from the block benches (the sign flop's
-offset and the untrimmed pump balance against the delay at its reset code), but it was not kept
-from these runs. At slow and fast the static error and spur come from transistor runs that are
+offset and the untrimmed pump balance against the delay at its reset code). It comes from the CI
+run of commit cce26b5, whose cells are those of these runs and whose other lock figures equal
+theirs. At slow and fast the static error and spur come from transistor runs that are
 not in lock, so they do not show the in-lock figures that the limits ask for.
 
 At typical the loop locks. The settling run settles at its third check, 299 ns after the pump is
@@ -123,16 +124,21 @@ digital parts with their delays set, the pump is a behavioural current with its 
 and its balance unit from the pfd bench's pieces, and the filter is the kit's own `loop_filter`.
 The control logic runs in Verilator through `d_cosim`. The pump loop's gain (injection off) comes
 from an `.ac` run of the filter at the band that reaches 8.0 GHz, with the code that the logic's
-table gives that band. Figures from one `signoff sim signoff/canlock.toml model --corner CORNER`
-run at each corner of commit 2dd1cd7, with the pump's two-inverter switch drivers (model, blocks
-measured on the schematic).
+table gives that band, and the detector's gain is the net charge slope at the balance code from
+the pfd bench's search with vctrl and that code held there. The filter was sized for a gain of
+Icp, so the loop misses its bandwidth and margin (failure note on the loop filter). Figures from
+one development `signoff sim signoff/canlock.toml model --corner CORNER` run at each corner on the
+cells of commit 2dd1cd7 (model, blocks measured on the schematic); the last row is from the runs
+of commit 2dd1cd7, before the detector's gain was measured.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | band at 8.0 GHz, Kvco there (MHz/V) | 4, 722 | 4, 853 | 4, 670 | |
 | pump code from the table, its current (uA) | 1, 99.1 | 1, 64.3 | 1, 150.0 | |
-| unity-gain frequency (MHz) | 3.19 | 3.30 | 3.31 | 2 to 4 |
-| phase margin (deg) | 57.1 | 52.0 | 55.8 | at least 50 |
+| detector gain at balance (fC/ps), over Icp | 0.326, 3.29 | 0.246, 3.83 | 0.467, 3.11 | |
+| unity-gain frequency (MHz) | 8.21 | 8.30 | 8.65 | 2 to 4 |
+| phase margin (deg) | 43.9 | 31.9 | 52.1 | at least 50 |
+| the same two with Icp as the gain (MHz, deg) | 3.19, 57.1 | 3.30, 52.0 | 3.31, 55.8 | |
 | lock time from reset release, enable write included (us) | 25.69 | 25.69 | 25.70 | at most 30 |
 | β, landing offset (ps), from the pulse bench | 0.251, -7.25 | 0.133, -3.15 | 0.392, -9.41 | |
 | tank to fb and to fbq (ps), from the divider bench | 471, 616 | 647, 848 | 352, 459 | |
