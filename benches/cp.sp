@@ -41,9 +41,13 @@ Xpump up up_b dn dn_b cp_en preset icp0 icp1 bal0 bal1 bal2 bal3 bal4 bal5 bal6 
 Vctrl vctrl 0 {vhold}
 
 * FILTER RESISTOR
-* The loop_filter resistor geometry on its own, so its value at this corner can be read at DC.
+* The loop_filter resistor, four strings in parallel, on its own, so its value at this corner can
+* be read at DC.
 Vres rtop 0 0.1
 Xres rtop 0 0 rsil w=1u l=292u b=4
+Xres2 rtop 0 0 rsil w=1u l=292u b=4
+Xres3 rtop 0 0 rsil w=1u l=292u b=4
+Xres4 rtop 0 0 rsil w=1u l=292u b=4
 
 .control
 set num_threads=1

@@ -35,13 +35,13 @@ READ = 6                # cycles of lead averaged at the end of a segment
 WALK = 6                # most codes the walk may take
 HOLD = 32               # cycles with the pump held while the phase error dies out
 CHECK = 100e-9          # span over which the drift is judged
-# After the pump is enabled, the static error at typical moved 0.36, 0.25, 0.14, 0.077, 0.069,
-# 0.059, 0.064 and 0.032 ps in successive spans: a fast part that dies in about 300 ns, then the
-# pump's slow mode (near its balance the pump's slope is a third of the trim run's, so the type-I
-# time constant is about 1 us), which passes the limit at the eighth span, 47 CPU minutes in.
-# Most of the fast part was the kick of the pump's enable; with the start lowered by it, a
-# development run at typical moved 0.59, 0.19, 0.095 and 0.035 ps and passed at the fourth span.
-CHECKS = 4              # most spans before the run gives up
+# After the pump is enabled the static error moves in two parts: a fast part, most of it the kick
+# of the pump's enable, which the start is lowered by, then the slow mode of the type-I loop that
+# the pump and the injection form. Its time constant is the filter's capacitance over the detector
+# gain times the injection's phase per volt, so the filter sized for the detector's gain (73 pF and
+# 3.9 pF) settles about three times slower than one sized for Icp: a development run at typical
+# moved 0.110, 0.105, 0.079, 0.055, 0.062 and 0.040 ps and passed at the sixth span.
+CHECKS = 6              # most spans before the run gives up
 BALANCE_RUNS = 3        # most runs of the balance search in the loop
 # With the pump enabled at once, the trim's current and the oscillator's start moved the balance
 # point by several ps over the first ten cycles; the trim run holds the pump for its walk.

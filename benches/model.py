@@ -467,7 +467,10 @@ def loop_parameters(corner, found, curves):
     delays = found["delays"]
     width = float(delays["width_ps"][0]) * 1e-12
     balance = found["balance"]
-    icp = found["icp"]
+    # the model's pump is an ideal detector of its current a cycle, so each code's current is
+    # scaled by the measured slope over Icp at the table's code for the band that reaches 8.0 GHz
+    gain = found["detector"] / found["icp"][presets.ICP_TABLE[found["tuning"][0]]]
+    icp = [current * gain for current in found["icp"]]
     expected = min(bands, key=lambda b: abs(bands[b][0] - F_OSC))
     loop = {
         "vmid": vmid, "bands": bands, "misfit_hz": misfit,
