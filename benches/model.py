@@ -2,6 +2,7 @@
 """Behavioural loop model of canlock at the corner: the pump loop's gain, and the lock sequence
 from reset with the control logic, both from the block benches at the same corner."""
 
+import copy
 import math
 import resource
 import shutil
@@ -64,14 +65,6 @@ def open_loop(freq, impedance, gain, kvco, ratio=RATIO):
     reference period (Icp for an ideal detector), and the oscillator 2pi Kvco rad/s a volt."""
     s = 2j * math.pi * np.asarray(freq)
     return gain / (2 * math.pi) * np.asarray(impedance) * 2 * math.pi * kvco / (s * ratio)
-
-
-def detector_gain(corner, vctrl, code):
-    """The PFD and pump's net charge a cycle per unit of phase error at the balance code, from the
-    pfd bench's search with vctrl and the pump code held where the loop runs, in C/s."""
-    import pfd
-    found = pfd.balance(corner, vctrl=round(vctrl, 4), icp=code)
-    return found["charge_gain_local_fc_per_ps"] * 1e-15 / 1e-12
 
 
 def crossover(freq, gain):
@@ -327,7 +320,7 @@ def lock_figures(table, loop, vdd):
 class Stage:
     """Block bench runs side by side, at most WORKERS ngspice processes at once."""
 
-    WORKERS = 3
+    WORKERS = 4
 
     def __init__(self):
         self.found, self.errors, self.threads = {}, [], []
@@ -357,13 +350,30 @@ def pump_currents(corner):
     return [presets.pump_current(corner, code) for code in range(4)]
 
 
-def pump_balance(corner, vctrl, code):
-    """Net pump charge a cycle at zero phase error and the balance trim's unit current, from
-    the pfd bench with vctrl held where the band reaches 8.0 GHz."""
+def detector(corner, vctrl, code):
+    """The PFD and pump's net charge slope at the balance code (C/s), and their net charge a
+    cycle at zero phase error with the balance trim's unit current, from one pass of the pfd
+    bench's search with vctrl and the pump code held where the band reaches 8.0 GHz."""
     import pfd
-    _, charge = pfd.probe_run(corner, vctrl=round(vctrl, 4), icp=code)
-    currents = pfd.trim_currents(corner, vctrl=round(vctrl, 4), icp=code)
-    return {"charge_c": float(charge), "unit_a": float(np.mean(np.diff(currents)))}
+    vctrl = round(vctrl, 4)
+    probe = pfd.probe_run(corner, vctrl, code)
+    found = pfd.balance(corner, coarse=pfd.staircase_run(corner, probe, vctrl, code),
+                        vctrl=vctrl, icp=code)
+    gain = found["charge_gain_local_fc_per_ps"] * 1e-15 / 1e-12
+    return gain, {"charge_c": float(probe[1]), "unit_a": found["balance_unit_na"] * 1e-9}
+
+
+def neighbour_detector(corner, band, hit):
+    """detector() in another band at its own 8.0 GHz point, in a folder of its own so that its
+    pfd decks do not meet the main band's. A failure is returned, to be raised only if the
+    logic keeps that band."""
+    aside = copy.copy(corner)
+    aside.folder = corner.folder / f"band{band}"
+    aside.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return detector(aside, hit[0], presets.ICP_TABLE[band])
+    except Exception as exc:  # raised by measure if the logic keeps this band
+        return exc
 
 
 def band_fits(curves, vmid):
@@ -397,10 +407,15 @@ def measure(corner, lock=True):
     band, vctrl, kvco = found["tuning"]
     code = presets.ICP_TABLE[band]
     icp = found["icp"][code]
-    # one thread, because both run the same pfd decks
-    stage.add("detector", lambda: (detector_gain(corner, vctrl, code),
-                                   pump_balance(corner, vctrl, code) if lock else None))
+    stage.add("detector", lambda: detector(corner, vctrl, code))
     if lock:
+        # The logic's band search may keep a neighbour of that band, so the neighbours that
+        # vco.tuning swept get their detector now rather than after the lock run.
+        for other in sorted(curves):
+            hit = vco.crossing(*curves[other][:2])
+            if other != band and hit:
+                stage.add(f"detector {other}",
+                          lambda other=other, hit=hit: neighbour_detector(corner, other, hit))
         missing = [b for b in range(8) if b not in curves]
         for part in (missing[0::2], missing[1::2]):
             if part:
@@ -441,7 +456,10 @@ def measure(corner, lock=True):
             picked_code = loop["icp_codes"][picked]
             gain = found["detector"]
             if (picked_code, picked) != (code, band):
-                gain = detector_gain(corner, hit[0], picked_code)
+                early = found.get(f"detector {picked}")
+                if isinstance(early, Exception):
+                    raise spice.SimulationError(f"detector in band {picked}: {early}")
+                gain = (early or detector(corner, hit[0], picked_code))[0]
             try:
                 unity, margin = crossover(freq, open_loop(freq, impedance, gain, hit[1]))
             except LoopError as exc:
