@@ -42,7 +42,10 @@ CHECK = 100e-9          # span over which the drift is judged
 # 3.9 pF) settles about three times slower than one sized for Icp: a development run at typical
 # moved 0.110, 0.105, 0.079, 0.055, 0.062 and 0.040 ps and passed at the sixth span.
 CHECKS = 6              # most spans before the run gives up
-BALANCE_RUNS = 3        # most runs of the balance search in the loop
+# After the enable the pump's net charge at a held offset keeps falling for about 150 ns (by
+# 0.13 fC at typical and 0.25 fC at slow), so a read after 12 cycles put the settled loop's
+# charge off by two to six balance codes; the balance run reads it after 40.
+BALANCE_SPAN = 40       # cycles the pump runs in the balance run
 # With the pump enabled at once, the trim's current and the oscillator's start moved the balance
 # point by several ps over the first ten cycles; the trim run holds the pump for its walk.
 BALANCE_HOLD = 8        # cycles with the pump held before a balance point is read
@@ -505,7 +508,7 @@ def run_trim(corner, preset):
 def balance_deck(corner, preset, trim):
     """Both loops from the held state of the trim run, with a balance code that the search
     found. The pump is held for BALANCE_HOLD cycles while the oscillator relocks to the pulses
-    and the trim's current settles, then runs for SEGMENT cycles."""
+    and the trim's current settles, then runs for BALANCE_SPAN cycles."""
     phase = trim["held"]["phase"] - 2 * math.pi * (presets.frequency(preset["tuning"],
                                                                       preset["vctrl_8g"]) - F_OSC) \
         * ((trim["held"]["middle"] % CYCLE) - 50e-12)
@@ -514,7 +517,7 @@ def balance_deck(corner, preset, trim):
                                trim["slot"])
     vctrl = preset["vctrl_8g"]
     circuit += hold_lines({"vctrl": vctrl, "xfilter.zero": vctrl})
-    stop = hold + SEGMENT * CYCLE
+    stop = hold + BALANCE_SPAN * CYCLE
     control = (control_head(SETTLE_SAVED)
                + [f"tran {SETTLE_STEP} {stop + 0.1e-9:.6e} 0 {STEP_LIMIT:.3g}"]
                + control_tail(SETTLE_SAVED))
@@ -544,25 +547,16 @@ def run_balance(corner, preset, trim):
 
 
 def balance_setting(corner, preset, trim):
-    """The balance code at which the pump balances at the delay-trimmed offset.
-
-    A balance run at the trim run's code gives the pump's net charge a cycle there; the trim's
-    unit charge (its unit current from the pfd bench over one cycle) gives the code that brings
-    it to zero, and a run at that code checks it, until the code does not move or BALANCE_RUNS
-    runs are spent. The pump's incremental gain near its balance is a third of the trim run's
-    slope at typical, so a balance point extrapolated from a charge is uncertain; at this code the
-    settled loop sits where the trim run held it, and the settling run starts there."""
+    """The balance code at which the pump balances in the loop, from one balance run at the code
+    that the trim run's search found: its net charge a cycle over the trim's unit charge (the
+    unit current from the pfd bench over one cycle) gives the code, and the charge there."""
     unit = preset["balance"]["balance_unit_na"] * 1e-9 * CYCLE
-    code = trim["balance_code"]
-    runs = {}
-    for _ in range(BALANCE_RUNS):
-        runs[code] = run_balance(corner, dict(preset, balance_code=code), trim)
-        step = int(round(-runs[code]["charge_c"] / unit))
-        if step == 0 or code + step in runs:
-            break
-        code = int(np.clip(code + step, -128, 127))
-    best = min(runs, key=lambda item: abs(runs[item]["charge_c"]))
-    return dict(runs[best], code=int(best), runs=len(runs), unit_c=unit)
+    first = trim["balance_code"]
+    run = run_balance(corner, dict(preset, balance_code=first), trim)
+    code = int(np.clip(first + round(-run["charge_c"] / unit), -128, 127))
+    charge = run["charge_c"] + (code - first) * unit
+    return dict(run, code=code, charge_c=charge, charge_read_c=run["charge_c"],
+                balance_s=run["offset_s"] - charge / trim["charge_gain"], unit_c=unit)
 
 
 def settle_prediction(preset, trim, shift):
@@ -911,15 +905,14 @@ def measure_lock(corner):
     found = balance_setting(corner, preset, trim)
     preset = dict(preset, balance_code=found["code"])
     trim = dict(trim, balance_code=found["code"], balance_s=found["balance_s"])
-    # Settled, the pump's net charge is zero: fb moves from the held offset by the balance run's
-    # charge over the pump's slope near its balance on the pfd bench (a third of the trim run's
-    # slope). The filter starts lower by the kick that enabling the pump gave in that run.
-    # The operating point is found at the held state (vctrl and phase), where ngspice found it
-    # in every earlier run; the filter moves to its start in the first nanosecond, and the
-    # phase is set by the pulses within the HOLD cycles.
-    near = preset["balance"]["charge_gain_min_fc_per_ps"] * 1e-15 / 1e-12
+    # Settled, the pump's net charge is zero: fb sits where the balance run read it, moved by its
+    # charge at the kept code over the trim run's slope, and the filter starts lower by the kick
+    # that enabling the pump gave in that run. The operating point is found at the held state
+    # (vctrl and phase), where ngspice found it in every earlier run; the filter moves to its
+    # start in the first nanosecond, and the phase is set by the pulses within the HOLD cycles.
+    shift = trim["held"]["offset"] - found["offset_s"] + found["charge_c"] / trim["charge_gain"]
     held = settle_prediction(preset, trim, 0.0)
-    prediction = settle_prediction(preset, trim, found["charge_c"] / near)
+    prediction = settle_prediction(preset, trim, shift)
     prediction.update(phase0=held["phase0"], op_vctrl=held["vctrl"],
                       start_vctrl=kick_start(preset, prediction["vctrl"], found["kick_c"]))
     trimmed = cpu_seconds()
@@ -951,8 +944,9 @@ def measure_lock(corner):
         "balance_code_bench": bench_code,
         "balance_residual_loop_ps": (trim["balance_s"] - trim["decision_s"]) * 1e12,
         "balance_code_first": searched,
-        "balance_runs": found["runs"],
+        "balance_charge_read_fc": found["charge_read_c"] * 1e15,
         "balance_charge_fc": found["charge_c"] * 1e15,
+        "settle_shift_ps": shift * 1e12,
         "balance_unit_fc": found["unit_c"] * 1e15,
         "kick_balance_fc": found["kick_c"] * 1e15,
         "band": preset["band"],

@@ -94,8 +94,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - Icp from a fixed fraction of VDD across an ``rsil`` matched to the filter resistor, and a
        pump table from Kvco simulated at 8.0 GHz in each band.
      - ``cp`` bench ``icp_r_v`` and ``vco`` bench ``kvco_bN_mhz_per_v`` at every corner.
-       ``model`` bench with the logic's per-band pump table: 3.23, 3.34 and 3.36 MHz and 57.1,
-       51.9 and 56.0 degrees at typical, slow and fast. A table computed from each corner's own
+       ``model`` bench with the logic's per-band pump table and the detector's measured gain:
+       2.87, 3.57 and 2.82 MHz and 63.7, 63.0 and 57.7 degrees at typical, slow and fast, and
+       2.66 MHz and 63.1 degrees in band 3, which the logic keeps at typical. A table computed
+       from each corner's own
        Kvco rounded slow down to code 0 and 1.94 MHz. The ``lock`` bench takes the same table
        (code 1 at every corner in band 4).
    * - R9
@@ -324,10 +326,9 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
      - medium
      - The slope at the operating point held within 0.9 to 1.1 of Icp, and the model's
        bandwidth computed with the measured slope.
-     - Not met: ``pfd`` bench ``charge_gain_ratio`` 2.37, 2.18 and 2.38 at typical, slow and fast
-       against 0.9 to 1.1 (pending). The lock bench's transistor run now turns the pump's net
-       charge into time with that slope. The pump is a later part (failure note on the pump's
-       net charge gain).
+     - Slope not met: ``pfd`` bench ``charge_gain_ratio`` 3.42, 3.67 and 3.19 against 0.9 to 1.1
+       (pending). The ``model`` bench takes the measured slope as the detector's gain, and the
+       filter is sized for it (failure note on the loop filter).
    * - R44
      - A delayed sense edge can pass the end of the other sense pulse.
      - high

@@ -1,6 +1,6 @@
 # Loop budget
 
-The charge-pump loop holds the oscillator's free-running frequency inside the lock range, and the injection pulses set its phase. We checked the pump loop and its interaction with the injection on a phase-domain model (`benches/behavioural_loop.sp`) and on the linear equations below, both with the plan's values: Icp = 100 uA, R = 10 kohm, C1 = 19 pF, C2 = 1.7 pF, Kvco = 600 MHz/V, N = 32, fref = 250 MHz.
+The charge-pump loop holds the oscillator's free-running frequency inside the lock range, and the injection pulses set its phase. We checked the pump loop and its interaction with the injection on a phase-domain model (`benches/behavioural_loop.sp`) and on the linear equations below, both with the plan's values: Icp = 100 uA, R = 10 kohm, C1 = 19 pF, C2 = 1.7 pF, Kvco = 600 MHz/V, N = 32, fref = 250 MHz. The circuit's PFD and pump give about 3.3 times Icp at balance (pfd bench), so the filter in `cells/loop_filter.sp` is 2.5 kohm, 73 pF and 3.9 pF, which puts the same loop near 3 MHz with that gain (model bench, datasheet).
 
 ## Pump loop
 
