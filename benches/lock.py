@@ -40,7 +40,7 @@ CHECK = 100e-9          # span over which the drift is judged
 # the pump and the injection form. Its time constant is the filter's capacitance over the detector
 # gain times the injection's phase per volt, so the filter sized for the detector's gain (73 pF and
 # 3.9 pF) settles about three times slower than one sized for Icp: a development run at typical
-# moved 0.110, 0.105, 0.079, 0.055, 0.062 and 0.040 ps and passed at the sixth span.
+# moved 0.198, 0.089, 0.066 and 0.036 ps and passed at the fourth span.
 CHECKS = 6              # most spans before the run gives up
 # After the enable the pump's net charge at a held offset keeps falling for about 150 ns (by
 # 0.13 fC at typical and 0.25 fC at slow), so a read after 12 cycles put the settled loop's

@@ -84,10 +84,10 @@ built yet, the row says so, and the item stands in ``signoff/pending``.
        the trim, then runs both loops from a phase step. Every bench uses a 2.5 ps step. Since
        R14 the bench is the specification's two-run form.
      - ``lock`` bench: ``settle_ns``, ``drift_ps`` (the settling run's last 100 ns) and
-       ``cpu_s`` with its parts at every corner. With its start lowered by the pump's enable kick
-       the settling run settles at its fourth check at typical (0.032 ps) and not at slow
-       (1.07 ps) or fast (0.052 ps); the bench took 75 to 81 minutes of wall time a corner in CI's
-       ``signoff run`` of the commit that gave the benches beside it 120 minutes.
+       ``cpu_s`` with its parts at every corner. With the filter sized for the detector's gain
+       the settling run settles at its fourth check at typical (0.036 ps) and its second at
+       fast (0.009 ps), and not in six at slow (0.23 ps); the bench took 45 to 48 CPU minutes a
+       corner in ``signoff sim`` runs of commit 22b2d5c.
    * - R8
      - A beta-multiplier bias and an f³ pump table spread the loop gain beyond 2:1.
      - medium

@@ -26,12 +26,10 @@ bias -> VCO, divider and pump currents, vmid
 
 Figures from `signoff sim` runs of each bench on the schematic (no layout is extracted yet).
 The pfd and cp rows come from `signoff sim` runs of commit 2dd1cd7, the pump with its
-two-inverter switch drivers and `cp_en` on its sources. The model rows come from development
-`signoff sim` runs of the model bench that takes the detector's gain from the pfd bench, on the
-same cells. The lock columns come from `signoff sim`
-runs of the same cells: typical and slow of commit 2dd1cd7, fast of commit 9ef4f79, whose lock
-bench starts a settling-circuit run again from its DC operating point when the transient's own
-fails (the two commits differ in nothing else that these runs use).
+two-inverter switch drivers and `cp_en` on its sources. The model rows come from `signoff sim`
+runs of the model bench of commit d5086c6, and the lock columns from one `signoff sim` run of
+the lock bench at each corner of commit 22b2d5c, both with the loop filter sized for the
+detector's gain.
 The model rows come from the behavioural loop (`model` bench), whose parameters come from block benches
 run on the schematic at the same corner, and the logic row from the Verilator and Icarus benches
 of the RTL.
@@ -57,16 +55,16 @@ The full tables, with the runs that made them, are in `doc/datasheet.md`.
 | pump's net charge a cycle, equal 100 ps pulses (fC) | at most 0.15 | 0.45, not met | 0.71, not met | 0.46, not met | cp |
 | net charge slope at the found code over Icp | 0.9 to 1.1 | 3.42, not met | 3.67, not met | 3.19, not met | pfd |
 | loop locked (both runs of the lock bench) | 1 | 1 | 0, not met | 0, not met | lock |
-| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 299 ns) | 0 (0.45 ps moved at the fourth check) | 1 (at 199 ns) | lock |
+| settling run settled (behavioural oscillator and dividers) | 1 | 1 (at 399 ns) | 0 (0.23 ps moved at the sixth check) | 1 (at 199 ns) | lock |
 | transistor run: right count, right correction | 1, 1 | 1, 1 | 1, 0 | 1, 0 | lock |
-| static phase error before trim (ps) | reported | 8.22 | 18.00 | 2.40 | lock (CI run of cce26b5) |
-| static phase error after trim (ps) | at most 10, in lock | 4.16 | 6.59, run not in lock | 1.77, run not in lock | lock |
-| reference spur at 4.0 GHz (dBc) | at most -40, in lock | -52.5 | -25.1, not met | -47.6, run not in lock | lock |
-| power in the transistor run (mW) | at most 35 | 12.62 | 8.99 | 16.79 | lock |
-| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 10, 11, 10, 9 (40) | 9, 11, 12, 6 (38) | 10, 11, 8, 8 (38) | lock |
+| static phase error before trim (ps) | reported | 8.22 | 18.00 | 2.40 | lock |
+| static phase error after trim (ps) | at most 10, in lock | 3.34 | 9.63, run not in lock | 2.92, run not in lock | lock |
+| reference spur at 4.0 GHz (dBc) | at most -40, in lock | -52.8 | -17.9, not met | -49.8, run not in lock | lock |
+| power in the transistor run (mW) | at most 35 | 12.62 | 8.98 | 16.79 | lock |
+| lock bench CPU, blocks, trim and balance runs, settling run, transistor run (min) | 30 in all (plan) | 13, 11, 13, 10 (48) | 12, 11, 18, 6 (47) | 15, 11, 9, 11 (45) | lock |
 | detector gain at balance over Icp (pfd bench at the loop's vctrl) | | 3.29 | 3.83 | 3.11 | model |
-| loop bandwidth, injection off, with that gain (MHz) | 2 to 4 | 8.21, not met | 8.30, not met | 8.65, not met | model |
-| phase margin (deg) | at least 50 | 43.9, not met | 31.9, not met | 52.1 | model |
+| loop bandwidth, injection off, with that gain (MHz) | 2 to 4 | 2.87 | 3.57 | 2.82 | model |
+| phase margin (deg) | at least 50 | 63.7 | 63.0 | 57.7 | model |
 | lock time from reset release (us) | at most 30 | 25.69 | 25.69 | 25.70 | model |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 1.5 at slow | not built | | | model |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 (one run, no corner) | | | logic |
@@ -82,40 +80,41 @@ schematic, and each names its run:
 - the settling run has the oscillator and dividers as the behavioural model in `model/` (a
   Verilog-A module fitted at that corner to the vco, pulse and divider benches) and every other
   block as transistors. It walks the delay trim to the `lead` change with the pump held, sets the
-  pump's balance code from short balance runs in the loop, then runs both loops from a 20 ps
-  phase error and checks every 100 ns whether the static error still moves;
+  pump's balance code from one balance run in the loop, then runs both loops from a 20 ps
+  phase error and checks every 100 ns whether the static error still moves, at most six times;
 - the transistor run is ten reference cycles of the whole transistor loop, started from the
   settling run's filter state with a 5 ps phase step. It gives the count, the correction, and the
   static error, spur and power where its own loop settles.
 
-With the pump's new switch drivers the loop locks at typical. The settling run settles 299 ns
-after the pump is enabled (0.009 ps moved in its third 100 ns), and the transistor run counts
-right, corrects, and settles 4.2 ps from the pulse (tank -0.6 ps, pump -3.6 ps) with a -52.5 dBc
-spur. The chain delay to `fb` is fitted with the PFD on `fb` (review R31), and the pump's net
-charge a cycle is turned into time with its slope at the balance code rather than Icp (failure
-note on the lock bench with the shared-reset PFD). At fast the settling run settles at 199 ns and
-the transistor run settles 1.8 ps from the pulse with a -47.6 dBc spur, but its correction is
-judged wrong: the tank's moves shrink as they should (5.5 ps in the first cycle, 0.1 ps in the
-fourth), while the pump's net charge over the first three cycles (-1.41 fC) has the wrong sign
-for fb's offset from the settling run's balance point, where fb ends 5.2 ps off, so the loop is
-not counted as locked there. At slow the settling run moves 0.57, 1.11, 0.67 and 0.45 ps over its four checks, and the
-transistor run started from it corrects with the wrong sign, settling 6.6 ps off with a -25.1 dBc
-spur. The reasons are listed in `signoff/pending` and in the notes under `doc/failures/`. The
-lock bench took 38 to 40 CPU minutes a corner in these runs, with the other benches' runs
-sharing the 8 cores.
+With the filter sized for the detector's gain the loop locks at typical. The settling run
+settles 399 ns after the pump is enabled (0.036 ps moved in its fourth 100 ns), and the
+transistor run counts right, corrects, and settles 3.3 ps from the pulse (tank 1.6 ps, pump
+-4.9 ps) with a -52.8 dBc spur. The chain delay to `fb` is fitted with the PFD on `fb` (review
+R31), and the pump's net charge a cycle is turned into time with its slope at the balance code
+rather than Icp (failure note on the lock bench with the shared-reset PFD). At fast the settling
+run settles at 199 ns and the transistor run settles 2.9 ps from the pulse with a -49.8 dBc spur,
+but its correction is judged wrong: the tank's moves shrink as they should (4.8 ps in the first
+cycle, 0.2 ps in the fourth), while the pump's net charge over the first three cycles (-3.04 fC)
+has the wrong sign for fb's offset from the settling run's balance point, so the loop is not
+counted as locked there. At slow the settling run moves 0.77, 0.58, 0.39, 0.29, 0.25 and 0.23 ps
+over its six checks, and the transistor run started from it corrects with the wrong sign,
+settling 9.6 ps off with a -17.9 dBc spur. The reasons are listed in `signoff/pending` and in the
+notes under `doc/failures/`. The lock bench took 45 to 48 CPU minutes a corner in these runs,
+with development runs of other benches sharing the 8 cores.
 
 The `model` bench measures, at each corner, the vco bands, the pump's current at each code, the
 pump's offset and balance unit and the delay line's ends on the schematic, then runs the loop
 model: the pump loop's gain through the kit's filter in an `.ac` run, with the detector's gain
 taken as the net charge slope at the balance code from the pfd bench's search at the loop's
-vctrl and pump code (about 3.3 times Icp, see the failure note on the loop filter), and a
-transient from reset
+vctrl and pump code (about 3.3 times Icp, see the failure note on the loop filter), for which
+the filter (2.5 kohm, 73 pF, 3.9 pF) is sized, and a transient from reset
 with the RTL in Verilator through `d_cosim`, a Verilog-A oscillator with every band's tuning, and
 behavioural PFD, pump and samplers. The logic picks the pump code from its per-band table, the
 same at every corner. Its lock run takes β, the landing offset and the divider delays from the
 pulse and divider benches at the same corner. The control logic, its registers and its bench are
 described in `doc/control_logic.md`; its bench closes the loop around a SystemVerilog model at
-typical figures and passed all twelve cases.
+typical figures and passed all twelve cases. That model still has the filter sized for Icp (19 pF,
+1.8 pF, 9.25 kohm), which is listed in `signoff/pending`.
 
 ## Using it
 

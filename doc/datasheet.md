@@ -31,31 +31,29 @@ yet. The other crossings of the supply, temperature and passive ranges have not 
 
 ## Whole loop
 
-The lock bench is the specification's two-run form. Its figures come from `signoff sim` runs on
-the schematic with the pump's two-inverter switch drivers: typical and slow of commit 2dd1cd7,
-fast of commit 9ef4f79, whose bench starts a settling-circuit run again from its DC operating
-point when the transient's own fails (failure note on the balance run at fast). The two commits
-differ in nothing else that these runs use.
+The lock bench is the specification's two-run form. Its figures come from one `signoff sim` run
+at each corner of commit 22b2d5c on the schematic, with the loop filter sized for the detector's
+gain (2.5 kohm, 73 pF, 3.9 pF).
 
 | figure | run | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | band, pump code (the logic's per-band table) | block benches | 4, 1 | 4, 1 | 4, 1 | |
 | delay code kept, correction from reset code 32 | settling (trim) | 35, +3 | 27, -5 | 33, +1 | |
 | `lead` at the kept code and at its neighbour | settling (trim) | 0 and 1 | 0 and 1 | 0 and 1 | must differ |
-| balance code: pfd bench, first in the loop, kept | settling (balance runs) | 10, -97, -81 | 11, -128, -114 | 9, -69, -59 | |
-| pump's net charge a cycle at the kept code (fC) | settling (balance runs) | -0.102 | -0.040 | -0.072 | within half a unit (0.032, 0.021, 0.049) |
-| kick of the pump's enable, kept balance run (fC) | settling (balance runs) | 3.37 | 2.48 | 4.09 | |
-| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 299 ns | 0 | 1, at 199 ns | 1 |
-| static error moved in the last 100 ns (ps) | settling | 0.009 | 0.45 | 0.033 | 0.05 |
-| static error in the settling run (ps) | settling | 6.37 | 1.71 | 9.22 | |
+| balance code: pfd bench, trim run's search, kept | settling (balance run) | 10, -85, -80 | 11, -128, -117 | 9, -61, -58 | |
+| pump's net charge a cycle at the search's code, and left at the kept code (fC) | settling (balance run) | -0.307, 0.010 | -0.465, -0.007 | -0.284, 0.008 | |
+| kick of the pump's enable (fC) | settling (balance run) | 4.22 | 4.74 | 4.75 | |
+| settled (static error moves under 0.05 ps in 100 ns) | settling | 1, at 399 ns | 0 | 1, at 199 ns | 1 |
+| static error moved in the last 100 ns (ps) | settling | 0.036 | 0.23 | 0.009 | 0.05 |
+| static error in the settling run (ps) | settling | 7.32 | 1.33 | 9.63 | |
 | right count (fb, fbq, 32 tank cycles) | transistor | 1 | 1 | 1 | 1 |
 | right correction | transistor | 1 | 0 | 0 | 1 |
 | static error before trim (ps) | block benches | 8.22 | 18.00 | 2.40 | reported |
-| static error where its own loop settles (ps) | transistor | 4.16 | 6.59, not in lock | 1.77, not in lock | at most 10, in lock |
-| reference spur (dBc) | transistor | -52.5 | -25.1, not in lock | -47.6, not in lock | at most -40, in lock |
-| supply power (mW) | transistor | 12.62 | 8.99 | 16.79 | at most 35 |
+| static error where its own loop settles (ps) | transistor | 3.34 | 9.63, not in lock | 2.92, not in lock | at most 10, in lock |
+| reference spur (dBc) | transistor | -52.8 | -17.9, not in lock | -49.8, not in lock | at most -40, in lock |
+| supply power (mW) | transistor | 12.62 | 8.98 | 16.79 | at most 35 |
 | locked | both | 1 | 0 | 0 | 1 |
-| bench CPU (min) | all | 40 | 38 | 38 | |
+| bench CPU (min) | all | 48 | 47 | 45 | |
 
 The bench first runs, at its own corner, the block benches that set its presets: the vco bench's
 band at 8.0 GHz and the tuning fit through it, the divider chain's delays, the delay line's ends,
@@ -67,16 +65,18 @@ search, and the pump's current. Then:
    cycles toward the `lead` change, as the logic's trim does, and keeps the code one step past
    it. The pump is then enabled for a segment at that code and one at the code before, which
    gives the pump's net charge a cycle against the fb offset.
-2. Balance runs (same circuit, 8 cycles held, then 12 with the pump on, from the held state):
-   the balance code moves by the pump's net charge a cycle over the trim's unit charge until the
-   charge is within half a unit, at most three runs. Each run also reads the kick that enabling
-   the pump puts into the filter (the charge over the enable's cycle and the next three, less
-   four cycles of the net charge at its end).
-3. Settling run, both loops: the filter starts where the pump's net charge is zero (the kept
-   balance run's charge over the pump's slope near balance on the pfd bench), lowered by that
-   run's kick so that the enable brings it there, with a 20 ps phase error. The pump is held for
-   32 cycles and enabled in the quiet time before a reference edge; both loops then run, checked
-   every 100 ns until the static error moves less than 0.05 ps, at most four checks.
+2. Balance run (same circuit, 8 cycles held, then 40 with the pump on, from the held state) at
+   the code that the trim run's search gives: the kept code moves from it by the pump's net
+   charge a cycle over its last six cycles over the trim's unit charge. The run is 40 cycles
+   long because the pump's net charge keeps falling for about 200 ns after the enable (failure
+   note on the balance runs' read). It also reads the kick that enabling the pump puts into the
+   filter (the charge over the enable's cycle and the next three, less four cycles of the net
+   charge at its end).
+3. Settling run, both loops: the filter starts where fb sat at the balance run's read, moved by
+   the charge left at the kept code over the trim run's slope, and lowered by that run's kick so
+   that the enable brings it there, with a 20 ps phase error. The pump is held for 32 cycles and
+   enabled in the quiet time before a reference edge; both loops then run, checked every 100 ns
+   until the static error moves less than 0.05 ps, at most six checks.
 4. Transistor run: the whole transistor loop from the settling run's filter nodes, lowered by the
    kick read in the settling run, and codes. The dividers leave reset at 4 ns, the reference is
    aligned at 10 ns to the running tank with a 5 ps phase step, and pump and injection start at
@@ -92,28 +92,29 @@ search, and the pump's current. Then:
 
 ![Settling run at typical](lock_transient.png)
 
-The runs took 38 to 40 CPU minutes a corner, with other benches sharing the 8 cores. The
-transistor runs found their operating points from the DC operating point's nodesets, at typical
-with the filter held after the free start failed and at fast with the filter free, and the first
-balance run at fast found its operating point from the nodesets of its own DC operating point.
+The runs took 45 to 48 CPU minutes a corner, with development runs of other benches sharing the 8
+cores. The transistor runs started with the filter free at slow and fast and held at typical, where the
+free start failed. At typical and slow the transient's operating point came from the nodesets of
+a DC operating point, and at fast, where that DC run found none, from the transient's own
+steppings.
 
 The static error before trim is computed by the bench from the block benches (the sign flop's
-offset and the untrimmed pump balance against the delay at its reset code). It comes from the CI
-run of commit cce26b5, whose cells are those of these runs and whose other lock figures equal
-theirs. At slow and fast the static error and spur come from transistor runs that are
-not in lock, so they do not show the in-lock figures that the limits ask for.
+offset and the untrimmed pump balance against the delay at its reset code). At slow and fast the
+static error and spur come from transistor runs that are not in lock, so they do not show the
+in-lock figures that the limits ask for.
 
-At typical the loop locks. The settling run settles at its third check, 299 ns after the pump is
-enabled. The transistor run counts right and corrects, and its loop settles 4.16 ps from the
-pulse (tank -0.59 ps, pump -3.57 ps), where the spur is -52.5 dBc. At fast the settling run
-settles at 199 ns, and the transistor run settles 1.77 ps from the pulse (tank 1.29 ps, pump
-0.48 ps) with the spur at -47.6 dBc. Its tank's moves shrink from the step (5.5 ps in the first
-cycle, 0.1 ps in the fourth), but the pump's net charge over the first three cycles (-1.41 fC)
-has the wrong sign for fb's offset from the settling run's balance point, which fb ends 5.2 ps
-from, so the correction is judged wrong and the corner is not counted as locked. At slow the
-settling run moves by 0.57, 1.11, 0.67 and 0.45 ps over its four checks, and the transistor run
-started from it corrects with the wrong sign and settles 6.59 ps off (tank 4.90 ps, pump
-1.69 ps). The balance code at slow starts at the end of the range (-128) and is kept at -114.
+At typical the loop locks. The settling run moves 0.198, 0.089, 0.066 and 0.036 ps over its
+checks and settles at the fourth, 399 ns after the pump is enabled. The transistor run counts
+right and corrects, and its loop settles 3.34 ps from the pulse (tank 1.60 ps, pump -4.95 ps),
+where the spur is -52.8 dBc. At fast the settling run settles at its second check, 199 ns after
+the enable, and the transistor run settles 2.92 ps from the pulse (tank -0.18 ps, pump 3.10 ps)
+with the spur at -49.8 dBc. Its tank's moves shrink from the step (4.84 ps in the first cycle,
+0.22 ps in the fourth), but the pump's net charge over the first three cycles (-3.04 fC) has the
+wrong sign for fb's offset from the settling run's balance point, so the correction is judged
+wrong and the corner is not counted as locked. At slow the settling run moves by 0.77, 0.58,
+0.39, 0.29, 0.25 and 0.23 ps over its six checks, and the transistor run started from it corrects
+with the wrong sign and settles 9.63 ps off (tank 1.69 ps, pump 7.94 ps). The balance code at
+slow starts at the end of the range (-128) and is kept at -117.
 
 ## Loop model (model bench)
 
@@ -125,25 +126,26 @@ and its balance unit from the pfd bench's pieces, and the filter is the kit's ow
 The control logic runs in Verilator through `d_cosim`. The pump loop's gain (injection off) comes
 from an `.ac` run of the filter at the band that reaches 8.0 GHz, with the code that the logic's
 table gives that band, and the detector's gain is the net charge slope at the balance code from
-the pfd bench's search with vctrl and that code held there. The filter was sized for a gain of
-Icp, so the loop misses its bandwidth and margin (failure note on the loop filter). Figures from
-one development `signoff sim signoff/canlock.toml model --corner CORNER` run at each corner on the
-cells of commit 2dd1cd7 (model, blocks measured on the schematic); the last row is from the runs
-of commit 2dd1cd7, before the detector's gain was measured.
+the pfd bench's search with vctrl and that code held there. The filter (2.5 kohm, 73 pF, 3.9 pF)
+is sized for that gain, about 3.3 times Icp. The model's pump is an ideal detector of its current
+a cycle, so each code's current is scaled by the measured slope over Icp. Figures from one
+`signoff sim signoff/canlock.toml model --corner CORNER` run at each corner of commit d5086c6
+(model, blocks measured on the schematic).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | band at 8.0 GHz, Kvco there (MHz/V) | 4, 722 | 4, 853 | 4, 670 | |
 | pump code from the table, its current (uA) | 1, 99.1 | 1, 64.3 | 1, 150.0 | |
 | detector gain at balance (fC/ps), over Icp | 0.326, 3.29 | 0.246, 3.83 | 0.467, 3.11 | |
-| unity-gain frequency (MHz) | 8.21 | 8.30 | 8.65 | 2 to 4 |
-| phase margin (deg) | 43.9 | 31.9 | 52.1 | at least 50 |
-| the same two with Icp as the gain (MHz, deg) | 3.19, 57.1 | 3.30, 52.0 | 3.31, 55.8 | |
+| unity-gain frequency (MHz) | 2.87 | 3.57 | 2.82 | 2 to 4 |
+| phase margin (deg) | 63.7 | 63.0 | 57.7 | at least 50 |
+| the same two in the band the logic picked (band, code, MHz, deg) | 3, 2, 2.66, 63.1 | 4, 1, 3.57, 63.0 | 4, 1, 2.82, 57.7 | 2 to 4, at least 50 |
+| the same two with Icp as the gain (MHz, deg) | 1.08, 47.6 | 1.08, 58.0 | 1.24, 38.7 | |
 | lock time from reset release, enable write included (us) | 25.69 | 25.69 | 25.70 | at most 30 |
 | β, landing offset (ps), from the pulse bench | 0.251, -7.25 | 0.133, -3.15 | 0.392, -9.41 | |
 | tank to fb and to fbq (ps), from the divider bench | 471, 616 | 647, 848 | 352, 459 | |
-| band, trim and balance codes at lock | 3, 38, 51 | 4, 31, 71 | 4, 21, 35 | |
-| balance residual the model's search leaves (ps) | 0.74 | 0.76 | 1.68 | |
+| band, trim and balance codes at lock | 3, 38, 56 | 4, 31, 71 | 4, 21, 35 | |
+| balance residual the model's search leaves (ps) | -0.44 | 0.20 | 0.54 | |
 
 The lock time is nearly the same at every corner because every wait in the logic is a fixed
 count of cycles. At typical the search picked band 3, whose count at mid-rail (253.3) was nearer
@@ -210,14 +212,16 @@ with its 10 samples, on the schematic, pump current code 1.
 |---|---|---|---|---|
 | up/down mismatch over 0.3 to 0.9 V (%) | 0.23 | 0.33 | 0.21 | at most 3 |
 | worst of 10 mismatch samples (%) | 2.30 | 1.95 | 2.42 | at most 3 |
-| pump current times filter resistance (V) | 0.991 | 0.964 | 1.031 | |
+| pump current times filter resistance, 2.5 kohm (V) | 0.248 | 0.241 | 0.258 | |
 | net charge per cycle, 100 ps pulses, worst of 0.4, 0.6, 0.8 V (fC) | 0.45 | 0.71 | 0.46 | project row, at most 0.15 |
 | the same at 0.4 V (fC) | 0.11 | -0.17 | 0.02 | |
 | current drawn from vctrl, enabled and idle, 0.3 to 0.9 V (nA) | 64 | 51 | 94 | project row, at most 2 |
 | charge into vctrl over 16 ns after the enable, no pulse (fC) | 1.18 | 0.96 | 1.65 | project row, at most 0.3 |
 | leakage into vctrl with `cp_en` low, trim at 0, 127 and -128 (nA) | 0.04 | 2.45 | 0.09 | at most 2 at 125 C (plan) |
 
-The balance trim is at code 0 in every figure, and it is still inside the pump. Its steady
+The row of the pump current times the filter resistance comes from one `signoff sim ... cp
+--samples 0` run at each corner of commit 22b2d5c, whose filter has four resistor strings in
+parallel. The balance trim is at code 0 in every figure, and it is still inside the pump. Its steady
 current is what the idle and enable rows measure, and it moves to the PFD's sense path in the
 balance trim part of the phase detector issue. The leakage at slow is with both switches held
 closed; with them open it is 0.52 nA (listed in `signoff/pending`).
