@@ -25,7 +25,7 @@ Fix: one balance run, held for 8 cycles and run for 40, at the code that the tri
 gives. The charge over its last 6 cycles over the trim's unit charge gives the kept code, and the
 settling run starts where fb sits at that read, moved by the charge left at the kept code over
 the trim run's slope. From the same presets the typical settling run then moved 0.187, 0.087,
-0.068 and 0.037 ps and settled at its fourth check (527 ns), against 0.111, 0.105, 0.079, 0.055,
+0.068 and 0.037 ps and settled at its fourth check (399 ns after the enable), against 0.111, 0.105, 0.079, 0.055,
 0.062 and 0.040 ps before, and fast settled at its second check (0.007 ps) instead of its first
 (0.026 ps, while its phase turned). Slow moved 0.71, 0.55 and 0.37 ps and is no better. A hold of
 16 cycles in place of 32 left 1.44 ps to move in the first check at typical, and a start at the
