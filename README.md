@@ -131,14 +131,12 @@ SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are a
 | `make bench BENCH=vco CORNER=slow` | one block bench at one corner |
 | `make corners` | the lock bench at every corner, one after the other |
 
-On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes well
-over the 30 minutes it aims at, because the lock bench runs for well over an hour at each corner.
-`make test` gives `signoff run -j 26`, so every run up to the lock bench's starts at once, and
-the other command benches run at nice 10, so the lock runs keep their cores (see
-`doc/failures/ci-time-out.md`). `.ci/run` on a clean clone of the commit that took the model's
-β, landing offset and divider delays from the benches took 5664 s on 8 cores (the rows 4485 s,
-the three planted faults 778 s, longer than before because the model bench and its fault now run
-the pulse bench), against 5534 s for the commit before it and 6086 s before this scheduling.
+On a fresh machine `bash .ci/run` installs the Python packages and runs `make test`. CI takes
+longer than the 30 minutes it aims at, because the lock bench's chain runs for about 45 CPU
+minutes at each corner. `make test` gives `signoff run -j 26`, so every run up to the lock
+bench's starts at once, and the other command benches run at nice 10, so the lock runs keep their
+cores (see `doc/failures/ci-time-out.md`). `.ci/run` on a clean clone of commit b4a49c5 took
+54 minutes on 8 cores (the rows 2578 s, the three planted faults 620 s).
 
 ## Layout of the project
 
